@@ -26,5 +26,9 @@ build/cal_word%.vvp: $(CAL_SOURCES)
 	@mkdir -p build
 	$(CAL_COMPILE) -DCAL_WORD -DWORD_ADDR=$* $(CAL_SOURCES)
 
+# The words that the retain and energy benches hold, taken from the code
+build/cal_retain.vvp build/cal_energy.vvp: build/cal_%.vvp: $(CAL_SOURCES) build/code.hex scripts/rom_array.py
+	$(CAL_COMPILE) -DCAL_WORD -DWORD_ADDR=$$($(PYTHON) scripts/rom_array.py build/code.hex --query $*-word) $(CAL_SOURCES)
+
 cal-logic:
 	python3 tests/logic/run.py

@@ -1,4 +1,4 @@
-"""Array netlist writer and product-code rules"""
+"""ROM code reader and array netlist writer"""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import rom_array  # noqa: E402
 
 CODE = (ROOT / "code" / "rom.hex").read_text()
+CASES = ROOT / "tests" / "cases"
+
+# RV32I start-up stub: stack, flash base, load and check a magic word, jump past it
+BOOT_STUB = [0x20001137, 0x100002B7, 0x0002A303, 0x05A00393, 0x00731063, 0x00428293, 0x00028067]
 
 
 def write(tmp_path, text):
@@ -18,17 +22,30 @@ def write(tmp_path, text):
     return path
 
 
-def test_product_code_is_accepted():
-    print("product code")
+def test_signoff_code_holds_the_test_patterns():
+    print("code/rom.hex: reserved rows and every worst-case pattern")
     words = rom_array.read_code(ROOT / "code" / "rom.hex")
     assert len(words) == 64 and words[56:60] == [5] * 4 and words[60:] == [0xA] * 4
-    assert rom_array.lone_one_columns(words) == [0]
+    assert rom_array.missing_test_patterns(words) == []
+    assert rom_array.zeros(words, rom_array.retain_column(words)) == 15
 
 
-def test_committed_netlist_is_current():
-    print("committed netlist against a fresh one")
-    words = rom_array.read_code(ROOT / "code" / "rom.hex")
-    assert rom_array.netlist(words, "code/rom.hex") == (ROOT / "spice" / "rom_array.spice").read_text()
+def test_code_without_test_patterns_is_accepted(tmp_path):
+    print("a code that lacks every test pattern")
+    words = rom_array.read_code(CASES / "no_patterns.hex")
+    missing = rom_array.missing_test_patterns(words)
+    assert "user word 0x0" in missing and "user word 0xF" in missing
+    assert any("one-hot" in item for item in missing) and any("fifteen" in item for item in missing)
+    output = tmp_path / "rom_array.spice"
+    assert rom_array.main([str(CASES / "no_patterns.hex"), "-o", str(output)]) == 0
+    assert output.read_text().count("sg13_lv_nmos") == 16 * 26
+
+
+def test_boot_stub_is_accepted():
+    print("the boot stub, seven instructions least significant nibble first")
+    words = rom_array.read_code(CASES / "boot_stub.hex")
+    assert words[:56] == [(word >> 4 * nibble) & 0xF for word in BOOT_STUB for nibble in range(8)]
+    assert "user word 0xF" in rom_array.missing_test_patterns(words)
 
 
 def test_cells_follow_the_code():
@@ -39,10 +56,37 @@ def test_cells_follow_the_code():
     assert "Xc0_bl4 bl4 wl0 s0_bl4 VSS" in text
     assert "Xc0_bl0 bl0 wl0 VSS VSS" in text
     assert text.count("sg13_lv_nmos") == 16 * 26
+    assert "\nC" not in text
+
+
+def test_bench_targets_follow_the_code():
+    print("retain column and word, energy word, on the signoff code and on a made-up one")
+    words = rom_array.read_code(ROOT / "code" / "rom.hex")
+    assert (rom_array.retain_column(words), rom_array.retain_word(words), rom_array.energy_word(words)) == (0, 56, 4)
+    # Column 6 (bit 1 of group 2) alone gets fourteen user '0's; word 3 alone is 0x0
+    words = [0xF] * 56 + [0x5] * 4 + [0xA] * 4
+    for r in range(14):
+        words[r * 4 + 2] = 0xD
+    words[3] = 0x0
+    assert rom_array.retain_column(words) == 6
+    assert rom_array.zeros(words, 6) == 15
+    assert rom_array.retain_word(words) == 62
+    assert rom_array.energy_word(words) == 3
+
+
+def test_ties_pick_the_lowest():
+    print("ties go to the lowest column and address, in both orders of the same counts")
+    words = [0x5] * 64
+    words[60:] = [0xA] * 4
+    assert rom_array.retain_column(words) == 4
+    assert rom_array.energy_word(words) == 0
+    words[0] = 0xF
+    assert rom_array.energy_word(words) == 1
 
 
 @pytest.mark.parametrize("text, message", [
     (CODE.replace("2\n", "", 1), "63 words"),
+    (CODE + "0\n", "65 words"),
     (CODE.replace("F\n", "G\n", 1), "not one hex digit"),
     (CODE.replace("F\n", "FF\n", 1), "not one hex digit"),
     ("\n".join(CODE.split("\n")[:56] + ["4"] + CODE.split("\n")[57:]), "reserved row 14"),
@@ -52,18 +96,6 @@ def test_malformed_code_is_refused(tmp_path, text, message):
     print(f"refused: {message}")
     with pytest.raises(rom_array.CodeError, match=message):
         rom_array.read_code(write(tmp_path, text))
-
-
-def test_missing_test_words_are_refused(tmp_path):
-    print("no one-hot word in row 0, and no lone '1' column")
-    lines = CODE.split("\n")
-    lines[0] = "3"
-    with pytest.raises(rom_array.CodeError, match="one-hot"):
-        rom_array.read_code(write(tmp_path, "\n".join(lines)))
-    lines = CODE.split("\n")
-    lines[4 * 2] = "5"
-    with pytest.raises(rom_array.CodeError, match="single '1'"):
-        rom_array.read_code(write(tmp_path, "\n".join(lines)))
 
 
 def test_missing_file_is_refused(tmp_path):

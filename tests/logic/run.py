@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # rom_cal logic tests
 
+import argparse
 import re
 import subprocess
 import sys
@@ -9,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
-HEX = ROOT / "code" / "rom.hex"
+sys.path.insert(0, str(ROOT / "scripts"))
+from rom_array import CodeError, read_code  # noqa: E402
 
 BENCHES = {
     "tb_rom_cal": [ROOT / "rtl" / "rom_cal.sv", HERE / "rom_model.sv", HERE / "tb_rom_cal.sv"],
@@ -32,15 +34,6 @@ CASES = [[f"+kmin={kmin}"] for kmin in range(1, 9)] + [
 ]
 
 
-def check_hex():
-    lines = HEX.read_text().split()
-    if len(lines) != 64 or any(not re.fullmatch(r"[0-9A-Fa-f]", line) for line in lines):
-        raise ValueError(f"{HEX} must hold 64 lines of one hex digit each")
-    for address in range(56, 64):
-        if lines[address].upper() != ("5" if address < 60 else "A"):
-            raise ValueError(f"{HEX}: reserved word {address} is {lines[address]}")
-
-
 def compile_bench(name, defines=(), suffix=""):
     target = BUILD / f"{name}{suffix}.vvp"
     command = ["iverilog", "-g2012", *defines, "-s", name, "-o", str(target), *map(str, BENCHES[name])]
@@ -50,8 +43,8 @@ def compile_bench(name, defines=(), suffix=""):
     return target
 
 
-def simulate(vvp, arguments, log):
-    result = subprocess.run(["vvp", "-n", str(vvp), f"+rom_hex={HEX}", *arguments],
+def simulate(vvp, arguments, log, code):
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+rom_hex={code}", *arguments],
                             capture_output=True, text=True, cwd=ROOT)
     log.write_text(result.stdout + result.stderr)
     figures = {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", result.stdout)}
@@ -60,7 +53,10 @@ def simulate(vvp, arguments, log):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rom_cal self-checking bench and reset test")
+    parser.add_argument("--code", default=str(ROOT / "code" / "rom.hex"))
+    code = Path(parser.parse_args(argv).code).resolve()
     failures = 0
     unknown_outputs = 0
     broken = 0
@@ -68,11 +64,11 @@ def main():
 
     # Check the code and build the benches
     try:
-        check_hex()
+        read_code(code)
         search = compile_bench("tb_rom_cal")
         reset = compile_bench("tb_reset")
         wrappers = {mode: compile_bench("tb_cal_top", defines, "_" + mode) for mode, defines in WRAPPER_MODES.items()}
-    except (OSError, ValueError, RuntimeError) as error:
+    except (OSError, CodeError, RuntimeError) as error:
         print(f"cannot run: {error}")
         return 2
 
@@ -81,7 +77,7 @@ def main():
         label = " ".join(argument.lstrip("+") for argument in arguments)
         log = BUILD / ("tb_rom_cal_" + "_".join(re.sub(r"\W", "", a) for a in arguments) + ".log")
         try:
-            figures = simulate(search, arguments, log)
+            figures = simulate(search, arguments, log, code)
         except RuntimeError as error:
             print(f"{label}: cannot run: {error}")
             broken += 1
@@ -92,7 +88,7 @@ def main():
     # Follow the wrapper's address sequences
     for mode, vvp in wrappers.items():
         try:
-            figures = simulate(vvp, ["+kmin=2"], BUILD / f"tb_cal_top_{mode}.log")
+            figures = simulate(vvp, ["+kmin=2"], BUILD / f"tb_cal_top_{mode}.log", code)
         except RuntimeError as error:
             print(f"cal_top {mode}: cannot run: {error}")
             broken += 1
@@ -102,7 +98,7 @@ def main():
 
     # Run the reset test
     try:
-        figures = simulate(reset, [], BUILD / "tb_reset.log")
+        figures = simulate(reset, [], BUILD / "tb_reset.log", code)
         if "unknown_outputs" not in figures:
             raise RuntimeError("tb_reset printed no unknown_outputs")
     except RuntimeError as error:
