@@ -8,7 +8,7 @@ CODE ?= code/rom.hex
 
 .PHONY: all array layout read bench setup test signoff clean FORCE
 
-all: array cal-vvp build/cal_retain.vvp build/cal_energy.vvp build/cal_read_k1.vvp
+all: array layout cal-vvp build/cal_retain.vvp build/cal_energy.vvp build/cal_read_k1.vvp
 
 # The code the build is made from; copied only when it changes, so that make follows CODE
 build/code.hex: FORCE
@@ -17,6 +17,7 @@ build/code.hex: FORCE
 	@cmp -s $(CODE) $@ || { cp $(CODE) $@; echo "build: code from $(CODE)"; }
 
 include flow/cal.mk
+include flow/crossings.mk
 
 # Array netlist, the layout's LVS reference
 array: build/rom_array.spice
@@ -24,12 +25,15 @@ array: build/rom_array.spice
 build/rom_array.spice: build/code.hex scripts/rom_array.py
 	$(PYTHON) scripts/rom_array.py $< -o $@
 
-# Array layout
-layout: build/layout/rom_array.gds
+# Array layout and the target of its bench
+layout: build/layout/rom_array.gds build/array_target.inc
 
 build/layout/rom_array.gds: build/code.hex layout/rom_array.py scripts/rom_array.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/rom_array.py $< -o $@
+
+build/array_target.inc: build/code.hex scripts/rom_array.py
+	$(PYTHON) scripts/rom_array.py $< --bench $@
 
 # Main job: the read bench at one corner
 read: all

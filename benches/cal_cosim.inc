@@ -31,3 +31,7 @@ xcal_k1 k1 cal_k1_level vdd_bench 0 sg13g2_buf_1
 xcal_k2 k2 cal_k2_level vdd_bench 0 sg13g2_buf_1
 xcal_done cal_done cal_done_level vdd_bench 0 sg13g2_buf_1
 xcal_fail cal_fail cal_fail_level vdd_bench 0 sg13g2_buf_1
+
+* Bench timer: read periods since cal_done, so that a deck can stop once its reads are done
+Btimer 0 bench_timer i = {1p / period} * (v(cal_done) > {vdd / 2})
+Ctimer bench_timer 0 1p

@@ -1,6 +1,6 @@
-ROM read energy: the all-zero word 4 read normally, then in the full-swing test read
+ROM read energy: the word with the most zeros read normally, then in the full-swing test read
 
-.model ucal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_word4.vvp"] delay=100p
+.model ucal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_energy.vvp"] delay=100p
 .include rom_tb.inc
 .include cal_cosim.inc
 .include ../spice/rom_core.spice

@@ -11,8 +11,9 @@ ROM mismatch sample: start-up search, then the reserved rows twice
 .control
 set wr_singlescale
 set wr_vecnames
-save pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
-tran 1n 1.0u
+save bench_timer pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
+stop when v(bench_timer) > 17.5
+tran 1n 1.2u
 wrdata read.data pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
 .endc
 .end

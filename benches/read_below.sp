@@ -8,8 +8,9 @@ ROM read one K step below the calibrated K: all 64 words at K = 1
 .control
 set wr_singlescale
 set wr_vecnames
-save pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
-tran 1n 2.1u
+save bench_timer pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
+stop when v(bench_timer) > 66
+tran 1n 2.5u
 wrdata read.data pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
 .endc
 .end

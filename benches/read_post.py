@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from rom_array import CodeError, read_code  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from rom_array import CodeError, read_code, retain_column, zeros  # noqa: E402
 
 RESERVED_WORDS = list(range(56, 64))
 M = 4
@@ -18,12 +19,13 @@ PINS = ["pchg", "eval", "cal_done", "cal_fail", *(f"a{i}" for i in range(6)), *(
         *(f"dout{i}" for i in range(4))]
 SUPPLIES = ["i(vdd)", "i(vpre)"]
 SENSE = [f"xcore.sn{i}" for i in range(4)] + ["xcore.vh", "xcore.vl"]
+BITLINES = [f"xcore.bl{j}" for j in range(16)]
 LEAK = "@n.xcore.xleak.nsg13_lv_nmos[ids]"
 WANTED = {
     "read": PINS + SUPPLIES,
     "reserved": PINS,
     "share": PINS + ["sae"] + SENSE,
-    "retain": PINS + ["xcore.bl0"],
+    "retain": PINS + BITLINES,
     "energy": PINS + SUPPLIES + ["fs_test", "cs"] + SENSE,
 }
 
@@ -222,9 +224,11 @@ def share_figures(waves, words, vdd):
     return result
 
 
-def retain_figures(waves, words, vdd, bitline="xcore.bl0"):
-    """The lone '1' bitline at the end of the first evaluate after cal_done, against its start."""
+def retain_figures(waves, words, vdd):
+    """The '1' bitline with the most '0' cells at the end of the first evaluate after cal_done, against its start."""
     time, half = waves["time"], vdd / 2
+    column = retain_column(words)
+    bitline = f"xcore.bl{column}"
     reads, result = calibrated_reads(waves, vdd)
     if not reads:
         raise WaveError("no read after cal_done")
@@ -236,7 +240,7 @@ def retain_figures(waves, words, vdd, bitline="xcore.bl0"):
     start, end = level_at(time, waves[bitline], read["eval"]), level_at(time, waves[bitline], ends[0])
     if start < 0.05:
         raise WaveError(f"{bitline} holds {start:.3f} V at the start of evaluate, so no '1' was shared onto it")
-    result.update(kept_pct=end / start * 100, start_v=start, end_v=end)
+    result.update(kept_pct=end / start * 100, start_v=start, end_v=end, column=column, zeros=zeros(words, column))
     if LEAK in waves:
         inside = (time >= read["eval"]) & (time <= ends[0])
         result["leak_fc"] = float(np.trapezoid(waves[LEAK][inside], time[inside])) * 1e15
@@ -280,7 +284,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a read bench from its wrdata file.")
     parser.add_argument("--mode", choices=list(WANTED), default="read")
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/read.data)")
-    parser.add_argument("--code", default=str(Path(__file__).resolve().parents[1] / "code" / "rom.hex"))
+    parser.add_argument("--code", default=str(ROOT / "code" / "rom.hex"))
+    parser.add_argument("--built", default=str(ROOT / "build" / "code.hex"), help="the code that the build was made from")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
@@ -291,6 +296,8 @@ def main(argv=None):
         return 2
     try:
         waves, words = load(data, WANTED[args.mode]), read_code(args.code)
+        if read_code(args.built) != words:
+            raise CodeError(f"the build holds {args.built}, not {args.code}: run make CODE={args.code}")
         if args.mode in MODES:
             result = MODES[args.mode](waves, words, vdd)
         else:

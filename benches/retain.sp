@@ -1,7 +1,6 @@
-ROM '1' retention: start-up search, then word 56 with sae held low
+ROM '1' retention: start-up search, then the worst '1' with sae held low
 
-* Word 56 holds the lone '1' of column 0 under fifteen '0's
-.model ucal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_word56.vvp"] delay=100p
+.model ucal d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_retain.vvp"] delay=100p
 .include rom_tb.inc
 .include cal_cosim.inc
 .include ../spice/rom_core.spice
@@ -10,8 +9,11 @@ ROM '1' retention: start-up search, then word 56 with sae held low
 .control
 set wr_singlescale
 set wr_vecnames
-save pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 xcore.bl0
-tran 1n 0.6u
-wrdata read.data pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 xcore.bl0
+save bench_timer pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 xcore.bl0 xcore.bl1 xcore.bl2 xcore.bl3 xcore.bl4 xcore.bl5 xcore.bl6 xcore.bl7
++ xcore.bl8 xcore.bl9 xcore.bl10 xcore.bl11 xcore.bl12 xcore.bl13 xcore.bl14 xcore.bl15
+stop when v(bench_timer) > 2.5
+tran 1n 1.0u
+wrdata read.data pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 xcore.bl0 xcore.bl1 xcore.bl2 xcore.bl3 xcore.bl4 xcore.bl5 xcore.bl6 xcore.bl7
++ xcore.bl8 xcore.bl9 xcore.bl10 xcore.bl11 xcore.bl12 xcore.bl13 xcore.bl14 xcore.bl15
 .endc
 .end

@@ -5,12 +5,17 @@ ROM charge share: start-up search, then the reserved rows in every column group
 .include cal_cosim.inc
 .include ../spice/rom_core.spice
 
+* Gear: under trap the share at ff, 1.32 V, 105 C with capacitors at wcs stopped at 132 ns with
+* "timestep too small"; gear ran through at 5.6 CPU minutes at tt against trap's 4.3
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
-save pchg eval sae cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
+save bench_timer pchg eval sae cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
 save xcore.sn0 xcore.sn1 xcore.sn2 xcore.sn3 xcore.vh xcore.vl
-tran 1n 1.0u
+stop when v(bench_timer) > 17.5
+tran 1n 1.2u
 wrdata read.data pchg eval sae cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3
 + xcore.sn0 xcore.sn1 xcore.sn2 xcore.sn3 xcore.vh xcore.vl
 .endc

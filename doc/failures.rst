@@ -84,3 +84,25 @@ Mismatch sample lost to the time step
 In the first whole sign-off run, mismatch sample 4 stopped at 412 ns with "timestep too small" under the
 trapezoidal method, while the other 29 samples and every other bench ran through. The same sample with gear
 integration ran to the end, so the mismatch deck now sets method=gear for itself.
+
+Dummy trim that did not track the units (review finding R9)
+-----------------------------------------------------------
+
+Each dummy carried a 2.3 um by 2.3 um MIM trim, about a quarter of its charge, in place of the charge that its
+amplifier-input copies did not give: an isolation copy passes its gate only up to VDD - Vtn, so those gates
+were precharged to VDD - Vtn alone. That missing charge moves with Vtn and the MIM does not, so the ``units``
+bench on the extracted array put V_CS at -7.2% at ss with capacitors at bcs and +5.5% at ff with capacitors at
+wcs (``signoff sim benches/crossings.toml units --corner ss_passive_bcs`` and ``ff_passive_wcs``), and the
+``share`` bench read vcs_error_pct = 10.7 at ff_passive_wcs against 12, 1.3 points of margin. The cause is
+removed: a minimum PMOS on each copy gate precharges it to vpre with the dummy, so the copies give charge over
+the whole swing from VDD to V_CS, as the data units' gates take it from 0 V. What remains is a 1.25 um by
+1.25 um trim, a tenth of the dummy's charge. The dummy against a data unit now reads 0.959 to 0.998 over tt,
+ss_cold, ff_hot and both passives-against-transistors corners, where it read 0.930 to 1.103.
+
+Share lost to the time step at ff with capacitors at wcs
+--------------------------------------------------------
+
+With the copy gates precharged, the ``share`` bench at ff, 1.32 V, 105 C with capacitors at wcs stopped at
+132 ns with "timestep too small" under the trapezoidal method. With gear integration it ran through
+(vcs_error_pct = 4.4), so the share deck sets method=gear for itself, which costs 5.6 CPU minutes at tt
+against 4.3.

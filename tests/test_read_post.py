@@ -146,10 +146,19 @@ def test_calibration_failure_flag():
 def test_command_line_on_file(tmp_path):
     print("command line on a written file")
     path = write(synthetic(all_words()), tmp_path / "read.data")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "read_post.py"), "--data", str(path), "--vdd", "1.2"],
-                          capture_output=True, text=True)
+    code = str(ROOT / "code" / "rom.hex")
+    command = [sys.executable, str(ROOT / "benches" / "read_post.py"), "--data", str(path), "--vdd", "1.2", "--code", code]
+    done = subprocess.run(command + ["--built", code], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "word_errors = 0" in done.stdout
+
+
+def test_build_of_another_code_fails(tmp_path):
+    print("a build made from another code")
+    path = write(synthetic(all_words()), tmp_path / "read.data")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "read_post.py"), "--data", str(path), "--vdd", "1.2",
+                           "--built", str(ROOT / "tests" / "cases" / "boot_stub.hex")], capture_output=True, text=True)
+    assert done.returncode != 0 and "make CODE=" in done.stderr
 
 
 def test_missing_file_fails(tmp_path):
@@ -232,15 +241,16 @@ def test_share_without_calibration_fails():
         read_post.share_figures(waves, WORDS, VDD)
 
 
-def with_bitline(waves, start, end):
-    """Bitline 0 at start at the eval edge of every read, falling linearly to end at the eval end."""
+def with_bitline(waves, start, end, column=0):
+    """One bitline at start at the eval edge of every read, falling linearly to end at the eval end; the others at 0 V."""
     time = waves["time"]
-    waves["xcore.bl0"] = np.zeros_like(time)
+    for name in read_post.BITLINES:
+        waves[name] = np.zeros_like(time)
     for read in read_post.cycles(waves, VDD):
         stop = read["eval"] + 10e-9
         window = (time >= read["eval"] - 1e-9) & (time <= stop + 0.5e-9)
         fraction = np.clip((time[window] - read["eval"]) / (stop - read["eval"]), 0, 1)
-        waves["xcore.bl0"][window] = start + (end - start) * fraction
+        waves[f"xcore.bl{column}"][window] = start + (end - start) * fraction
     return waves
 
 
@@ -249,6 +259,19 @@ def test_retain_known_answer():
     waves = with_bitline(synthetic([(56, 0x5)] * 4), 0.35, 0.30)
     result = read_post.retain_figures(waves, WORDS, VDD)
     assert result["kept_pct"] == pytest.approx(0.30 / 0.35 * 100, abs=0.2)
+    assert (result["column"], result["zeros"]) == (0, 15)
+
+
+def test_retain_follows_the_code():
+    print("retain: a code whose worst column is bl6 reads bl6, not bl0")
+    words = [0xF] * 56 + [0x5] * 4 + [0xA] * 4
+    for r in range(14):
+        words[r * 4 + 2] = 0xD
+    waves = with_bitline(synthetic([(62, 0xA)] * 4), 0.35, 0.28, column=6)
+    waves["xcore.bl0"] = np.full_like(waves["time"], 0.35)
+    result = read_post.retain_figures(waves, words, VDD)
+    assert result["column"] == 6
+    assert result["kept_pct"] == pytest.approx(80.0, abs=0.2)
 
 
 def test_retain_empty_bitline_fails():

@@ -102,3 +102,20 @@ def test_missing_file_is_refused(tmp_path):
     print("missing code file")
     assert rom_array.main([str(tmp_path / "none.hex"), "-o", str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_array_bench_target_follows_the_code():
+    print("array bench: the retain column on bl_target, the row of its '1' on wl_target, the zeros counted")
+    words = rom_array.read_code(CASES / "boot_stub.hex")
+    text = rom_array.bench_include(words, "boot_stub.hex")
+    ports = text.split("Xarray ")[1].split()
+    assert ports[-1] == "rom_array" and len(ports) == len(rom_array.PORTS) + 1
+    assert ports[rom_array.PORTS.index("bl11")] == "bl_target"
+    assert ports[rom_array.PORTS.index("wl14")] == "wl_target"
+    assert ports.count("bl_target") == 1 and ports.count("wl_target") == 1
+    assert ports[rom_array.PORTS.index("VSS")] == "0"
+    assert ".param column_zeros=15" in text
+    # In code/rom.hex the same '1' is bl0's, in row 14
+    text = rom_array.bench_include(rom_array.read_code(ROOT / "code" / "rom.hex"), "rom.hex")
+    ports = text.split("Xarray ")[1].split()
+    assert ports[rom_array.PORTS.index("bl0")] == "bl_target" and ports[rom_array.PORTS.index("wl14")] == "wl_target"

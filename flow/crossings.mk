@@ -1,0 +1,46 @@
+# Crossing corners, outside CI
+
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_DIR := build/signoff/crossings
+CROSSING_CORNERS := ss_cold ff_low_hot ss_hot ss_passive_bcs ff_passive_wcs
+PASSIVE_CORNERS := ss_passive_bcs ff_passive_wcs
+CROSSING_JOBS ?= 3
+OFFSET_SAMPLES ?= 20
+TIME ?= /usr/bin/time
+
+# Share at the passive crossings, then the block benches at every crossing
+CROSSING_RUNS := $(foreach corner,$(PASSIVE_CORNERS),share/$(corner)) \
+	$(foreach corner,$(CROSSING_CORNERS),decode/$(corner) units/$(corner) offset/$(corner))
+
+# Array bench of signoff/rom_array.toml, not drawn yet. Its runs (array/CORNER) go in this list,
+# and CROSSING_CONFIG_array names a configuration that includes that file and these corners.
+ARRAY_CROSSING_RUNS :=
+crossing_bench = $(word 1,$(subst /, ,$(1)))
+crossing_config = $(or $(CROSSING_CONFIG_$(call crossing_bench,$(1))),$(CROSSING_CONFIG))
+
+CROSSING_LOGS := $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSING_RUNS) $(ARRAY_CROSSING_RUNS)))
+
+.PHONY: crossings crossing-runs
+
+# Run every crossing, then list the figures and CPU time of each run
+crossings: all
+	@mkdir -p $(CROSSING_DIR)
+	@status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) crossing-runs || status=$$?; \
+	for log in $(CROSSING_LOGS); do \
+	  echo "== $$log"; grep -E '^(row |[a-z_]+ [a-z_0-9]+( mismatch)?: |cpu_minutes|exit_status)' $$log; \
+	done; exit $$status
+
+crossing-runs: $(CROSSING_LOGS)
+
+# One bench at one corner on one core, with its own run folder
+$(CROSSING_LOGS): $(CROSSING_DIR)/%.log: FORCE
+	@mkdir -p $(dir $@)
+	@echo "crossings: $(call crossing_bench,$*) at $(notdir $*)"
+	@$(TIME) -o $@.time -f '%U %S' $(SIGNOFF) sim $(call crossing_config,$*) $(call crossing_bench,$*) \
+	  --corner $(notdir $*) -j 1 --out $(CROSSING_DIR)/$* -D CODE=$(CODE) \
+	  $(if $(filter offset/%,$*),--samples $(OFFSET_SAMPLES)) >$@ 2>&1; \
+	status=$$?; \
+	awk '{ printf "cpu_minutes = %.2f\n", ($$1 + $$2) / 60 }' $@.time >>$@; \
+	echo "exit_status = $$status" >>$@; \
+	rm -f $@.time; \
+	tail -n 3 $@; exit $$status
