@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CODE ?= code/rom.hex
 
-.PHONY: all array layout read bench setup test signoff clean FORCE
+.PHONY: all array layout picture read bench setup test signoff clean FORCE
 
 all: array layout cal-vvp build/cal_retain.vvp build/cal_energy.vvp build/cal_read_k1.vvp
 
@@ -32,6 +32,10 @@ build/layout/rom_array.gds: build/code.hex layout/rom_array.py scripts/rom_array
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/rom_array.py $< -o $@
 
+# Picture of the drawn array for the documents
+picture: build/layout/rom_array.gds
+	$(PYTHON_EXE) layout/rom_array_png.py $< -o doc/rom_array.png
+
 build/array_target.inc: build/code.hex scripts/rom_array.py
 	$(PYTHON) scripts/rom_array.py $< --bench $@
 
@@ -52,6 +56,7 @@ test: setup all
 	$(PYTHON) tests/logic/run.py --code $(CODE)
 
 signoff: all
+	$(SIGNOFF) run signoff/rom_array.toml -D CODE=$(CODE)
 	$(SIGNOFF) run signoff/rom.toml -D CODE=$(CODE)
 
 clean:

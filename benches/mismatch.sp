@@ -5,9 +5,6 @@ ROM mismatch sample: start-up search, then the reserved rows twice
 .include cal_cosim.inc
 .include ../spice/rom_core.spice
 
-* Run the samples with gear: under trap one sample stopped at 412 ns with "timestep too small"
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,10 +5,6 @@ ROM charge share: start-up search, then the reserved rows in every column group
 .include cal_cosim.inc
 .include ../spice/rom_core.spice
 
-* Gear: under trap the share at ff, 1.32 V, 105 C with capacitors at wcs stopped at 132 ns with
-* "timestep too small"; gear ran through at 5.6 CPU minutes at tt against trap's 4.3
-.option method=gear
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -83,7 +83,8 @@ Mismatch sample lost to the time step
 
 In the first whole sign-off run, mismatch sample 4 stopped at 412 ns with "timestep too small" under the
 trapezoidal method, while the other 29 samples and every other bench ran through. The same sample with gear
-integration ran to the end, so the mismatch deck now sets method=gear for itself.
+integration ran to the end, so the mismatch deck was given method=gear. Every deck has it now (see
+"Reads lost to the time step at the fast corners").
 
 Dummy trim that did not track the units (review finding R9)
 -----------------------------------------------------------
@@ -99,10 +100,11 @@ the whole swing from VDD to V_CS, as the data units' gates take it from 0 V. Wha
 1.25 um trim, a tenth of the dummy's charge. The dummy against a data unit now reads 0.959 to 0.998 over tt,
 ss_cold, ff_hot and both passives-against-transistors corners, where it read 0.930 to 1.103.
 
-Share lost to the time step at ff with capacitors at wcs
---------------------------------------------------------
+Reads lost to the time step at the fast corners
+-----------------------------------------------
 
-With the copy gates precharged, the ``share`` bench at ff, 1.32 V, 105 C with capacitors at wcs stopped at
-132 ns with "timestep too small" under the trapezoidal method. With gear integration it ran through
-(vcs_error_pct = 4.4), so the share deck sets method=gear for itself, which costs 5.6 CPU minutes at tt
-against 4.3.
+With the copy gates precharged, the ``share`` bench at ff, 1.32 V, 105 C with capacitors at wcs and the
+``read`` bench at ff_hot both stopped at 132 ns, at an sae edge of the start-up search, with "timestep too
+small" under the trapezoidal method. With gear integration both ran through (share vcs_error_pct = 4.4), as
+the mismatch sample of the first sign-off run had. Every bench now runs with method=gear at reltol=2e-3,
+which took the share bench at tt from 4.3 to 5.6 CPU minutes.

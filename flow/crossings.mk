@@ -12,9 +12,10 @@ TIME ?= /usr/bin/time
 CROSSING_RUNS := $(foreach corner,$(PASSIVE_CORNERS),share/$(corner)) \
 	$(foreach corner,$(CROSSING_CORNERS),decode/$(corner) units/$(corner) offset/$(corner))
 
-# Array bench of signoff/rom_array.toml, not drawn yet. Its runs (array/CORNER) go in this list,
-# and CROSSING_CONFIG_array names a configuration that includes that file and these corners.
-ARRAY_CROSSING_RUNS :=
+# Drawn array at every crossing, from its own configuration
+CROSSING_CONFIG_array := benches/crossings_array.toml
+ARRAY_CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),array/$(corner))
+
 crossing_bench = $(word 1,$(subst /, ,$(1)))
 crossing_config = $(or $(CROSSING_CONFIG_$(call crossing_bench,$(1))),$(CROSSING_CONFIG))
 
@@ -40,7 +41,7 @@ $(CROSSING_LOGS): $(CROSSING_DIR)/%.log: FORCE
 	  --corner $(notdir $*) -j 1 --out $(CROSSING_DIR)/$* -D CODE=$(CODE) \
 	  $(if $(filter offset/%,$*),--samples $(OFFSET_SAMPLES)) >$@ 2>&1; \
 	status=$$?; \
-	awk '{ printf "cpu_minutes = %.2f\n", ($$1 + $$2) / 60 }' $@.time >>$@; \
+	awk '/^[0-9]/ { printf "cpu_minutes = %.2f\n", ($$1 + $$2) / 60 }' $@.time >>$@; \
 	echo "exit_status = $$status" >>$@; \
 	rm -f $@.time; \
 	tail -n 3 $@; exit $$status
