@@ -87,30 +87,30 @@ Xjoin node VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8
 
 * Four amplifier input copies, as rom_sa holds its inputs in reset: isolation device, input gate, gate capacitor
 Xiso1 g1 VDD node VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ copies of rom_sa's isolation device, input and gate capacitor
-Xin1 VSS g1 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xin1 VSS g1 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
 Xcap1 VDD g1 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 Xiso2 g2 VDD node VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-Xin2 VSS g2 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xin2 VSS g2 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
 Xcap2 VDD g2 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 Xiso3 g3 VDD node VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-Xin3 VSS g3 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xin3 VSS g3 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
 Xcap3 VDD g3 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 Xiso4 g4 VDD node VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
-Xin4 VSS g4 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xin4 VSS g4 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
 Xcap4 VDD g4 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 
 * Gate precharge of the copies: an isolation copy passes its gate only up to VDD - Vtn, so without
 * these the copies gave charge from VDD - Vtn down alone. That charge moved with Vtn, and the MIM trim
 * that replaced it did not, which moved V_CS from -7% to +5% at the passives-against-transistors corners
-Xgp1 g1 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum: fills a 3 fF gate in the pchg window
+Xgp1 g1 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum: fills a copy's gates well inside the pchg window
 Xgp2 g2 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 Xgp3 g3 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 Xgp4 g4 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 
 * Trim: with the copy gates precharged, a dummy still gives about 3 fF less over VDD to V_CS than a
 * data unit takes over 0 to V_CS, because its junctions and the copies' gate capacitance shrink with
-* bias (units bench at tt on the extracted array: 24.3 fF against 27.3 fF without the trim). It is a
-* tenth of the dummy's charge, so its own spread at the bcs and wcs corners moves V_CS by about 1%.
+* bias. It is under a tenth of the dummy's charge, so its own spread at the bcs and wcs corners moves
+* V_CS by about 1%.
 Xtrim node VSS cap_cmim w=1.25u l=1.25u $ about 2.5 fF at 1.5 fF/um2: leaves the dummy 2% under a data unit at tt, which the cs switches' injection fills
 
 Cw node VSS 3f $ sense-node wire copy, 15 um at 0.2 fF/um

@@ -20,8 +20,8 @@ Xiso_l gate_l track vl VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p
 * injection when track falls moves a sense node and the joined reference equally.
 Xiso_stub1 stub1 track sn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ copy of Xiso_sn1
 Xiso_stub2 stub2 track sn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ copy of Xiso_sn1
-Xstub1 VSS stub1 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ copy of an input gate, biased as the inputs sit in reset
-Xstub2 VSS stub2 VSS VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ copy of an input gate, biased as the inputs sit in reset
+Xstub1 VSS stub1 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ copy of an input gate, biased as the inputs sit in reset
+Xstub2 VSS stub2 VSS VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ copy of an input gate, biased as the inputs sit in reset
 
 * The gates float once isolated and follow the tail node up through the channel. A fixed
 * capacitance on every gate keeps them low enough for the inputs to conduct at 1.08 V.
@@ -34,10 +34,10 @@ Xcap_stub2 VDD stub2 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p p
 
 * tail and inputs
 Xtail tail reset VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u $ weak, so the inputs integrate longer, 1.4 ns at ss_cold
-Xin_sn1 inner_sn gate_sn1 tail VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ 0.2 um2 for offset
-Xin_sn2 inner_sn gate_sn2 tail VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ 0.2 um2 for offset
-Xin_h inner_ref gate_h tail VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ 0.2 um2 for offset
-Xin_l inner_ref gate_l tail VDD sg13_lv_pmos w=0.8u l=0.25u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ 0.2 um2 for offset
+Xin_sn1 inner_sn gate_sn1 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2: at 0.2 um2 the offset sigma reached 14.5 mV at ff_hot
+Xin_sn2 inner_sn gate_sn2 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
+Xin_h inner_ref gate_h tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
+Xin_l inner_ref gate_l tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
 
 * cross-coupled latch
 Xlatch_psn out_sn out_ref inner_sn VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.32 um2, in series with the inputs
