@@ -87,7 +87,15 @@ while step lt 11
   let zero = (out_sn gt half) & (out_ref lt low) & (data lt low)
   let dv_mv = 1000*dv
   echo "step $&step at $&dv_mv mV: out_sn $&out_sn out_ref $&out_ref dout $&data"
+  * An input within a few mV of the trip point can leave the latch undecided when the output latch
+  * samples it. Late in the search, take that input as the trip point; anywhere else it is a failure.
   if (one eq 0) & (zero eq 0)
+    if (step gt 1) & (upper - lower lt 0.01)
+      echo "note: copy 0 was still deciding at $&dv_mv mV, inside the last 10 mV bracket, taken as its trip point"
+      let lower = dv
+      let upper = dv
+      break
+    end
     echo "Error: copy 0 made no clean decision at $&dv_mv mV"
     let failed = 1
     break

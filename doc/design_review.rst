@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
-Each finding below came with a failing case, and the plan was changed before any circuit was drawn.
-The last column names the bench or test that covers the finding in this project.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan (R1 to
+R7), the first whole circuit was reviewed from its netlists and waveforms (R8 to R11), and the revised plan
+once more (Q1 to Q5). Each finding came with a failing case. The last column names the bench or test that
+covers the finding in this project. Q1 and Q3 concern the Python model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -68,11 +69,66 @@ The last column names the bench or test that covers the finding in this project.
        printed beside ratio_pct. The reference read is the fs_test mode of rom_core.
      - energy bench at tt, with bitline_expected_pct from the measured V_CS printed beside it
 
+   * - R8
+     - scripts/rom_array.py refused a real boot code, a seven-instruction RV32I start-up stub, because it
+       lacked the test patterns, and the retain and energy benches named fixed words.
+     - serious
+     - The writer accepts any 64-word code whose rows 14 and 15 hold 0x5 and 0xA and refuses only a malformed
+       one. One CODE variable drives the netlist, the layout, the co-simulation builds and the figures
+       scripts. The retain and array benches take the '1' whose column holds the most '0' cells, and the
+       energy bench the word with the most '0' bits.
+     - tests/test_rom_array.py with tests/cases/no_patterns.hex (lacks every pattern) and the boot stub;
+       ``read`` at ss_cold and ff_hot with tests/cases/boot_stub.hex, below
+   * - R9
+     - The MIM trim on every dummy did not track the junction and gate capacitance of the units, so V_CS
+       moved from -7% to +5% at the passives-against-transistors corners.
+     - serious
+     - The cause is removed. The dummies' amplifier-input copies have their gates precharged to vpre, so
+       they give charge over the whole swing, and the trim shrinks to a tenth of a dummy (doc/failures.rst).
+     - ``units`` and ``share`` at ss_passive_bcs and ff_passive_wcs on the extracted array, below
+   * - R10
+     - The charge-sharing read costs more than the full-swing read of the same macro (stretch row 104%).
+     - moderate
+     - The stretch row stays printed. The energy split by block is the model's and the datasheet's work.
+     - ``energy`` at tt prints ratio_pct and bitline_ratio_pct
+   * - R11
+     - The share and mismatch decks ran to 1.0 us while their reads ended near 0.75 us, and CI took 57
+       minutes on 8 cores.
+     - moderate
+     - A bench timer in benches/cal_cosim.inc counts read periods after cal_done, and each deck stops when
+       its reads are done. The planted circuit fault runs on the decode bench (Q4).
+     - .ci/run prints the time of each configuration; README, "Run time"
+   * - Q2
+     - Benches tied to a column with fifteen '0' cells, and a sign-off path tied to code/rom.hex in four
+       places, could not sign off a real code.
+     - serious
+     - As R8. Only the test of code/rom.hex requires a column with fifteen '0' cells. The array and retain
+       benches print the count that they found.
+     - tests/test_rom_array.py; retain and array benches print zeros
+   * - Q4
+     - The crossed column groups were thought to be caught only by the 64-word read, and CI was near 58
+       minutes.
+     - moderate
+     - Faults stay on the shortest bench that can catch them, the crossing corners stay outside CI, and the
+       README keeps the CPU minutes of each bench. The decode bench checks every column select line in every
+       group and found the crossed groups (decode_errors = 18 at tt with the patch applied, 0 without), so
+       the fault moved from the 15-minute read to a decode row, column_decode, of about one CPU minute.
+     - row column_decode at every corner; README, "Run time"
+   * - Q5
+     - Dropping the dummies' MIM trim leaves each dummy about 25% short, because its amplifier-input copies
+       give charge only below VDD - Vtn.
+     - moderate
+     - As R9: the copies' gates are precharged, so the cause is gone and a small trim is left.
+     - ``units`` at tt on the extracted array with the copy gates precharged: 24.3 fF against 27.3 fF
+       without any trim (amplifier inputs of 0.8 um), 30.9 fF against 31.7 fF with the 1.25 um trim (inputs
+       of 1.6 um)
+
 Recorded runs
 -------------
 
-The runs below were made with ``signoff sim`` on the schematics (no layout is drawn yet). They are kept here
-because they are longer than CI allows or because their benches carry no row.
+The runs below were made with ``signoff sim signoff/rom.toml BENCH --corner CORNER`` on the extracted array
+with schematic periphery, at the revision that doubled the amplifier inputs. They are kept here because they
+are longer than CI allows, because their benches carry no row, or because they use a second code.
 
 .. list-table::
    :header-rows: 1
@@ -82,29 +138,112 @@ because they are longer than CI allows or because their benches carry no row.
      - Run
      - Result
    * - R1
-     - ``share`` at tt
-     - kick_mv = 30.1 (24.6 to 36.8 over the five corners). Every node on the pin side drops by about 30 mV as the isolation devices open,
-       while a '0' sense node stays clamped by its cell, so the '0' amplifiers see the largest change. The step
-       lands after the gates are isolated and is common to all four amplifiers, so it does not reach a
-       decision in progress.
+     - ``share`` at tt and the other four corners
+     - kick_mv = 33.8 at tt, 27.8 to 40.8 over the five corners. Every node on the pin side drops as the
+       isolation devices open, while a '0' sense node stays clamped by its cell, so the '0' amplifiers see
+       the largest change. The step lands after the gates are isolated and is common to all four
+       amplifiers, so it does not reach a decision in progress.
    * - R2
-     - ``read`` at tt, all 64 words after calibration, one-hot and one-cold words included
+     - ``read`` at every corner, all 64 words after calibration, one-hot and one-cold words included
      - word_errors = 0 at cal_k = 2, at every corner
    * - R2
      - ``read_below`` at tt: the search runs, but the macro is held at K = 1, one step below the calibrated K
-     - word_errors = 0 at K = 1, access_ns = 3.43, so the one-hot and one-cold words read correctly one step
-       below the calibrated K. This run was made before the last sense-amplifier sizing and the C_L trim.
+     - word_errors = 0 at K = 1, access_ns = 3.31, so the one-hot and one-cold words read correctly one step
+       below the calibrated K
    * - R3
      - ``retain`` and ``retain_leak`` at ff_hot; tests/cases/rom_core_leak.spice adds a 20 um off NMOS on
        bitline 0 with small junctions
-     - kept_pct 103.7 without and 97.2 with the extra device. The device's own current carries 0.861 fC
-       through the evaluate, which on the 29.6 fF unit of the ff_hot ``units`` run is 7.9 points of the 0.367 V
-       start. The bench shows 6.4 points, 19% less, because the node also starts lower and its other
+     - kept_pct 102.9 without and 96.9 with the extra device. The device's own current carries 0.844 fC
+       through the evaluate, which on the 31.2 fF unit of the ff_hot ``units`` run is 7.6 points of the
+       0.355 V start. The bench shows 6.0 points, 21% less, because the node also starts lower and its other
        currents change with it.
    * - R4
      - ``read`` at tt
-     - power_uw = 29.5 with the six address latches in rom_core, all 64 words read after cal_done
+     - power_uw = 30.7 with the six address latches in rom_core, all 64 words read after cal_done
    * - R5
      - ``units`` at tt and ff_hot
-     - dummy 29.3 fF against 28.7 fF for the mean of the four data units and C_H at tt, V_CS 0.3451 V against
-       0.3452 V; 30.9 fF against 29.6 fF at ff_hot
+     - dummy 30.9 fF against 31.7 fF for the mean of the four data units and C_H at tt, and 30.8 fF against
+       31.2 fF at ff_hot. The dummy is left 2.4% under a data unit at tt, so that the ``share`` bench, which
+       adds the cs switches' injection, reads V_CS 1.4% from the ideal there.
+   * - R8
+     - ``read`` at ss_cold and ff_hot with tests/cases/boot_stub.hex (the RV32I start-up stub, which holds
+       none of the test patterns), after ``make CODE=tests/cases/boot_stub.hex``, with
+       ``-D CODE=tests/cases/boot_stub.hex``
+     - word_errors = 0 at cal_k = 2 at both corners. access_ns = 4.00 and power_uw = 23.4 at ss_cold,
+       access_ns = 3.08 and power_uw = 40.5 at ff_hot, against 3.99 ns and 40.9 uW for code/rom.hex.
+   * - R9
+     - ``units`` and ``share`` at ss_passive_bcs and ff_passive_wcs, from ``make crossings``
+     - dummy against a data unit 0.968 at ss_passive_bcs and 1.000 at ff_passive_wcs (0.930 and 1.103
+       with the old trim), V_CS 4.3% and 0.6% below ideal. The share bench gives vcs_error_pct = 2.52 and
+       3.81, where the old trim gave 5.3 and 10.7 on the extracted array.
+   * - Q5
+     - ``units`` at tt with the copy gates precharged and no trim, on a scratch copy with the amplifier
+       inputs of that time (0.8 um)
+     - dummy 24.3 fF against 27.3 fF, 11% short where Q5 found 25% without the precharge, and V_CS 9.3% low.
+       The 1.25 um trim closes the rest.
+
+Crossing corners
+----------------
+
+The ranges of the specification allow crossings of process, supply, temperature and passives beyond the five
+sign-off corners. ``make crossings`` runs each bench below with ``signoff sim`` at four such crossings and at
+ss_cold, one bench and corner at a time on one core, and lists the figures and CPU time of each run. The
+figures below are from that target at the revision that doubled the amplifier inputs. The array, units,
+share and decode benches simulate the extracted layout of the array with schematic periphery, and the offset
+bench simulates the schematic amplifier alone. The offset bench takes 20 samples with fixed seeds, against
+the 100 of its row, and the share bench runs only at the two passive crossings. These corners stay outside
+CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 18 18 18 18
+
+   * - Bench
+     - ss_cold: ss, 1.08 V, -40 C, wcs
+     - ff_low_hot: ff, 1.08 V, 105 C, bcs
+     - ss_hot: ss, 1.08 V, 105 C, wcs
+     - ss_passive_bcs: ss, 1.08 V, -40 C, bcs
+     - ff_passive_wcs: ff, 1.32 V, 105 C, wcs
+   * - ``units``
+     - c_dummy_ff = 31.81, c_unit_ff = 32.36, V_CS 3.3% below ideal
+     - c_dummy_ff = 31.54, c_unit_ff = 32.05, V_CS 2.0% below ideal
+     - c_dummy_ff = 32.46, c_unit_ff = 32.23, V_CS 1.4% below ideal
+     - c_dummy_ff = 31.34, c_unit_ff = 32.36, V_CS 4.3% below ideal
+     - c_dummy_ff = 31.22, c_unit_ff = 31.22, V_CS 0.6% below ideal
+   * - ``share``
+     - not run
+     - not run
+     - not run
+     - vcs_error_pct = 2.52, vref_error_mv = 5.06
+     - vcs_error_pct = 3.81, vref_error_mv = 5.69
+   * - ``decode``
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.328, wl_fall_ns = 0.275, zero_ns = 0.497,
+       wldrv_pj = 0.057, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.225, wl_fall_ns = 0.184, zero_ns = 0.363,
+       wldrv_pj = 0.068, colmux_pj = 0.025
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.329, wl_fall_ns = 0.269, zero_ns = 0.506,
+       wldrv_pj = 0.057, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.328, wl_fall_ns = 0.275, zero_ns = 0.497,
+       wldrv_pj = 0.057, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.162, wl_fall_ns = 0.125, zero_ns = 0.273,
+       wldrv_pj = 0.101, colmux_pj = 0.038
+   * - ``offset``
+     - sigma 5.99 mV
+     - sigma 9.41 mV
+     - sigma 7.30 mV
+     - sigma 6.08 mV (one sample taken at its undecided trip point)
+     - sigma 10.7 mV
+   * - ``array``
+     - kept_pct = 100.0
+     - kept_pct = 96.4
+     - kept_pct = 99.9
+     - kept_pct = 100.0
+     - kept_pct = 96.8
+
+The decode bench holds no kit resistor or capacitor, only extracted and ideal wire capacitance, so it gives
+the same figures at ss_cold and ss_passive_bcs. Every row that these benches carry is met at every crossing.
+Before the amplifier inputs were doubled, the same target gave an offset sigma of 12.8 mV at ff_low_hot and
+14.5 mV at ff_passive_wcs, which missed the sa_offset_sigma row (doc/failures.rst). In one sample at
+ss_passive_bcs the amplifier was still deciding when the output latch sampled it, at an input 3.6 mV from the
+bracket's end in the last steps of the search. The offset bench takes such an input as the trip point and
+prints a note, and fails the run where it happens earlier in the search.

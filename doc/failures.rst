@@ -97,8 +97,9 @@ wcs (``signoff sim benches/crossings.toml units --corner ss_passive_bcs`` and ``
 ``share`` bench read vcs_error_pct = 10.7 at ff_passive_wcs against 12, 1.3 points of margin. The cause is
 removed: a minimum PMOS on each copy gate precharges it to vpre with the dummy, so the copies give charge over
 the whole swing from VDD to V_CS, as the data units' gates take it from 0 V. What remains is a 1.25 um by
-1.25 um trim, a tenth of the dummy's charge. The dummy against a data unit now reads 0.959 to 0.998 over tt,
-ss_cold, ff_hot and both passives-against-transistors corners, where it read 0.930 to 1.103.
+1.25 um trim, under a tenth of the dummy's charge. The dummy against a data unit now reads 0.968 to 1.000
+over tt, ss_cold, ff_hot and both passives-against-transistors corners (with the amplifier inputs of 1.6 um),
+where it read 0.930 to 1.103, and the share bench gives vcs_error_pct = 3.8 at ff_passive_wcs.
 
 Reads lost to the time step at the fast corners
 -----------------------------------------------
@@ -108,3 +109,16 @@ With the copy gates precharged, the ``share`` bench at ff, 1.32 V, 105 C with ca
 small" under the trapezoidal method. With gear integration both ran through (share vcs_error_pct = 4.4), as
 the mismatch sample of the first sign-off run had. Every bench now runs with method=gear at reltol=2e-3,
 which took the share bench at tt from 4.3 to 5.6 CPU minutes.
+
+Amplifier offset at the fast, hot corners
+-----------------------------------------
+
+The crossing runs put the untrimmed offset sigma of rom_sa at 12.8 mV at ff, 1.08 V, 105 C and 14.5 mV at
+ff, 1.32 V, 105 C with capacitors at wcs (20 samples each), and a run at ff_hot gave 14.5 mV, against 12 mV
+and 10.25 mV at tt. At the fast corners the input pair runs at a larger overdrive, so its current-factor
+mismatch counts for more. Over 20 samples at ff_hot, a latch NMOS pair of twice the width gave 13.3 mV, a
+latch PMOS pair of twice the width 14.7 mV, a tail of 0.6 um length 11.3 mV but no clean decision at ss_cold
+in 13 of 20 samples, and input devices of twice the width 10.7 mV. The inputs are now 1.6 um by 0.25 um, as
+are their copies on the stubs and the dummies, which adds about 4 fF to every unit. The offset sigma is 7.2 mV
+over 100 samples at tt, 9.4 mV at ff, 1.08 V, 105 C and 10.7 mV at ff, 1.32 V, 105 C with capacitors at wcs,
+and the read at ss_cold keeps its access time (3.99 ns).
