@@ -69,7 +69,10 @@ Xh15 wl_other15 0 vdd 0 sg13g2_buf_1
 .meas tran v_shut find v(bl_target) at=13.5n
 .meas tran wl_low min v(wl_target) from=3.5n to=13.5n
 .meas tran wordline_pct param='100*wl_low/vdd'
-.meas tran kept_pct param='100*v_shut/v_open'
+
+* Report -1 unless the wordline was high and the bitline started near V_CS, so that a '1' cell that was
+* never opened or a bitline that was never preset cannot pass
+.meas tran kept_pct param='(wl_low > 0.9*vdd) * (v_open > vdd/7) ? 100*v_shut/v_open : -1'
 .meas tran zeros param='column_zeros'
 
 .save v(bl_target) v(wl_target) v(pchg)
