@@ -2,7 +2,7 @@ ROM array alone: a '1' bitline under the most '0' cells held through a 10 ns eva
 
 .param vdd=1.2
 
-* Array, with the retain column and row taken from the code
+* Array, with the retain column and row taken from the code, and the other lines held as in a read
 .include ../build/array_target.inc
 
 * Supplies
@@ -17,50 +17,6 @@ Xb_wl wl_target eval_src vdd 0 sg13g2_buf_2
 
 * Preset the target bitline to V_CS at K = 2
 Xpre vcs pchg bl_target 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-
-* Discharge the other bitlines as in a read
-Xd1 bl_other1 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd2 bl_other2 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd3 bl_other3 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd4 bl_other4 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd5 bl_other5 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd6 bl_other6 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd7 bl_other7 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd8 bl_other8 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd9 bl_other9 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd10 bl_other10 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd11 bl_other11 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd12 bl_other12 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd13 bl_other13 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd14 bl_other14 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd15 bl_other15 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd16 bl_other16 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd17 bl_other17 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd18 bl_other18 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd19 bl_other19 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd20 bl_other20 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd21 bl_other21 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd22 bl_other22 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd23 bl_other23 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd24 bl_other24 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xd25 bl_other25 pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-
-* Hold the other wordlines low
-Xh1 wl_other1 0 vdd 0 sg13g2_buf_1
-Xh2 wl_other2 0 vdd 0 sg13g2_buf_1
-Xh3 wl_other3 0 vdd 0 sg13g2_buf_1
-Xh4 wl_other4 0 vdd 0 sg13g2_buf_1
-Xh5 wl_other5 0 vdd 0 sg13g2_buf_1
-Xh6 wl_other6 0 vdd 0 sg13g2_buf_1
-Xh7 wl_other7 0 vdd 0 sg13g2_buf_1
-Xh8 wl_other8 0 vdd 0 sg13g2_buf_1
-Xh9 wl_other9 0 vdd 0 sg13g2_buf_1
-Xh10 wl_other10 0 vdd 0 sg13g2_buf_1
-Xh11 wl_other11 0 vdd 0 sg13g2_buf_1
-Xh12 wl_other12 0 vdd 0 sg13g2_buf_1
-Xh13 wl_other13 0 vdd 0 sg13g2_buf_1
-Xh14 wl_other14 0 vdd 0 sg13g2_buf_1
-Xh15 wl_other15 0 vdd 0 sg13g2_buf_1
 
 * Evaluate from 3.5 ns to 13.5 ns, with the wordline settled high at both ends. Taken from the
 * wordline's edges instead, the ratio would hold its kick and the '1' cell's charge sharing with

@@ -28,7 +28,7 @@ GATES = (SOURCE, SOURCE + LENGTH + DRAIN)
 DRAIN_CONTACT = SOURCE + LENGTH + CONTACT_TO_GATE
 SOURCE_CONTACTS = (ACTIV_AROUND_CONTACT, GATES[1] + LENGTH + CONTACT_TO_GATE)
 PAIR_ACTIV = 2 * SOURCE + 2 * LENGTH + DRAIN
-PAIR_PITCH = PAIR_ACTIV + 210
+PAIR_PITCH = PAIR_ACTIV + 210  # the kit's Activ spacing between pairs
 
 # The rules allow 0.52 um. At 1 um a neighbour couples 0.8 fF to a bitline instead of 2.3 fF, near
 # 3% of C_U, which keeps a discharging neighbour's kick on C_H and the joined dummies small.
@@ -45,7 +45,7 @@ LINES = ["VSS"] + rom.DATA_COLUMNS + ["bh", "bll"] + [name for name in rom.COLUM
 # '1' has no contact. Via1 programming would need a Metal1 island on every source and a VSS line in
 # a metal that crosses the Metal2 bitlines, so contact programming gives the smaller cell.
 
-# Wordline contacts, left of the Metal1 VSS lines
+# Wordline contacts, left of the Metal1 VSS lines, a Metal1 space (180) and half a contact pad (135) away
 WORDLINE_CONTACT_X = -(VIA // 2 + VIA_END + 180 + 135)
 
 

@@ -139,6 +139,13 @@ def bench_include(words, source_name):
         f".param column_zeros={zeros(words, column)}",
         f"Xarray {' '.join(nets)} rom_array",
         "",
+        "* Discharge the other bitlines as in a read",
+        *(f"Xd{n} bl_other{n} pchg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u"
+          for n in range(1, counts["bl"] + 1)),
+        "",
+        "* Hold the other wordlines low",
+        *(f"Xh{n} wl_other{n} 0 vdd 0 sg13g2_buf_1" for n in range(1, counts["wl"] + 1)),
+        "",
     ])
 
 

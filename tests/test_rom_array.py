@@ -108,14 +108,16 @@ def test_array_bench_target_follows_the_code():
     print("array bench: the retain column on bl_target, the row of its '1' on wl_target, the zeros counted")
     words = rom_array.read_code(CASES / "boot_stub.hex")
     text = rom_array.bench_include(words, "boot_stub.hex")
-    ports = text.split("Xarray ")[1].split()
+    ports = text.split("Xarray ")[1].split("\n")[0].split()
     assert ports[-1] == "rom_array" and len(ports) == len(rom_array.PORTS) + 1
     assert ports[rom_array.PORTS.index("bl11")] == "bl_target"
     assert ports[rom_array.PORTS.index("wl14")] == "wl_target"
     assert ports.count("bl_target") == 1 and ports.count("wl_target") == 1
     assert ports[rom_array.PORTS.index("VSS")] == "0"
     assert ".param column_zeros=15" in text
+    assert text.count("sg13_lv_nmos") == len(rom_array.COLUMNS) - 1 and text.count("sg13g2_buf_1") == rom_array.ROWS - 1
+    assert "Xd25 bl_other25 pchg 0 0" in text and "Xh15 wl_other15 0 vdd 0" in text
     # In code/rom.hex the same '1' is bl0's, in row 14
     text = rom_array.bench_include(rom_array.read_code(ROOT / "code" / "rom.hex"), "rom.hex")
-    ports = text.split("Xarray ")[1].split()
+    ports = text.split("Xarray ")[1].split("\n")[0].split()
     assert ports[rom_array.PORTS.index("bl0")] == "bl_target" and ports[rom_array.PORTS.index("wl14")] == "wl_target"
