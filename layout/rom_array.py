@@ -45,7 +45,8 @@ LINES = ["VSS"] + rom.DATA_COLUMNS + ["bh", "bll"] + [name for name in rom.COLUM
 # '1' has no contact. Via1 programming would need a Metal1 island on every source and a VSS line in
 # a metal that crosses the Metal2 bitlines, so contact programming gives the smaller cell.
 
-# Wordline contacts, left of the Metal1 VSS lines, a Metal1 space (180) and half a contact pad (135) away
+# Wordline contacts, left of the Metal1 VSS lines: the pad ends 130 nm right of its contact, then
+# 185 nm of Metal1 space, 5 nm over the 180 nm rule
 WORDLINE_CONTACT_X = -(VIA // 2 + VIA_END + 180 + 135)
 
 
