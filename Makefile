@@ -18,6 +18,7 @@ build/code.hex: FORCE
 
 include flow/cal.mk
 include flow/crossings.mk
+include flow/orfs.mk
 
 # Array netlist, the layout's LVS reference
 array: build/rom_array.spice
