@@ -51,6 +51,10 @@ is the one that counts.
 | Read energy against a full-swing read (stretch) | 50% | 102.4%, bitline share alone 45.6% | tt | energy |
 | Wordline and column select faults, all rows and groups | 0 | 0 at every corner | all five | decode |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | none | logic |
+| rom_cal routed by the stock flow, DRC and antenna violations | 0 | 0 | none | flow |
+| rom_cal worst setup slack, 5% derate, 50 MHz | 0 ns | 0.84 ns (addr to a) | slow Liberty | flow |
+| rom_cal worst hold slack, 5% derate | 0 ns | 0.12 ns (cal_fail) | fast Liberty | flow |
+| rom_cal power after calibration (not a row) | none | 8.3 uW | typical Liberty | flow |
 | Array DRC errors, LVS | 0, match | 0, 416 devices and 43 ports match | none | drc, lvs (signoff/rom_array.toml) |
 
 The read energy row is a stretch row. At 16 rows the periphery (phase buffers, latches, decoders and four
@@ -61,13 +65,38 @@ formula assumes.
 
 The drawn array is shown in doc/rom_array.png (written by layout/rom_array_png.py, `make picture`).
 
-Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the OpenROAD flow of
-rom_cal with its slack and violation rows, and the planted faults in the model and the logic.
+Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, and the planted faults
+in the model and the logic.
+
+## Logic on the stock flow
+
+`make flow` takes rtl/rom_cal.sv through OpenROAD-flow-scripts on the ihp-sg13g2 platform, from synthesis
+to the routed and filled layout, in build/flow, and prints the figures of the flow bench. The figures come
+from standard cells and extracted wires, not from transistors. Setup and hold are timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on cells and wires, and the worst
+of the two is printed. The power is taken at the typical Liberty corner (1.20 V, 25 C).
+
+The clock gate rom_cal_clock_gate stays a latch and an AND in the RTL, so that Icarus needs no kit library.
+Synthesis maps that instance onto the kit's integrated clock gate sg13g2_lgcp_1, and the bench fails if the
+routed netlist holds anything else. The port budgets in flow/rom_cal.sdc assume the read timing of the
+macro benches:
+
+| Port | Budget | Reason |
+|---|---|---|
+| addr, rst_n | arrive by 1.5 ns | registers in the controller |
+| dout | settles by 16 ns, holds until 9.5 ns of the next cycle | evaluate at 9.5 ns plus the 6 ns access time |
+| a, k | settle by 3 ns | latched or decoded while pchg is high, from 0.5 to 4.5 ns |
+| cal_done, cal_fail | settle by 10 ns | half the cycle for the controller |
+
+The power figure describes normal reads after calibration. The clock gate then holds the search registers
+still and cal_done passes addr to a. The controller is assumed to read a random word every cycle, so each
+addr and dout bit toggles in half the cycles. The load on each output is 10 fF.
 
 ## Set-up and use
 
 You need the tools of this machine kind: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`,
-Icarus Verilog, Python 3 with NumPy and the klayout module, and `signoff`, the project's sign-off tool,
+Icarus Verilog, Python 3 with NumPy and the klayout module, OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys, OpenROAD and KLayout, and `signoff`, the project's sign-off tool,
 which is installed on the machine and is not part of this repository. Only the last line of `signoff run`,
 `SIGNOFF PASS`, counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
@@ -121,6 +150,7 @@ reruns the decode bench at tt after the specification rows, and the planted layo
 | decode | 0.9 | crossings | 5 corners and the planted fault | 5 |
 | array | 0.4 | ff_hot | 1 | 0.4 |
 | logic | under 0.1 | none | 1 | 0.1 |
+| flow | 1.1 (55 s wall on 2 threads) | none | 1 | 1.1 |
 | units, read_below, retain_leak | 0.6, 14, 5 | tt, ff_hot and crossings | none | 0 |
 
 That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The crossing
@@ -136,7 +166,7 @@ runs (`make crossings`) take about 70 CPU minutes and stay outside CI.
 | layout/ | rom_array.py, the klayout.db script that draws the array from the code, and rom_array_png.py |
 | rtl/ | rom_cal.sv, the start-up search and address mux |
 | benches/ | ngspice decks, the co-simulation harness, the figures script and crossings.toml |
-| flow/ | make fragments for the logic builds and the crossing runs |
+| flow/ | make fragments for the logic builds and the crossing runs, and rom_cal's stock-flow script, configuration and constraints |
 | signoff/ | rom.toml and rom_array.toml, their locked limits and the pending list |
 | tests/ | script tests, logic tests, cases and planted faults |
 | doc/ | design review and design failures |
