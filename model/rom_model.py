@@ -106,12 +106,12 @@ def error_pct(model, measured):
     return abs(model - measured) / measured * 100
 
 
-def bitline_energy(k, vdd, sense, reference, dummy, pass_level=None, switch=None, m=M):
-    """Energy from vpre for one read: a share read refills K dummies, a full-swing read
-    refills the M sense nodes and C_H from 0 V."""
+def bitline_energy(k, vdd, sense, reference, dummy, pass_level=None, switch=None, m=M, zeros=M):
+    """Energy from vpre for one read. A share read refills the K dummies. A full-swing read refills
+    each sense node whose bit was a '0' from 0 V, while the '1' nodes and C_H stay at VDD."""
     _, dummies = share(k, vdd, sense, reference, dummy, pass_level, switch, m)
     shared = vdd * k * (dummy(vdd) - dummy(dummies))
-    full = vdd * (m * (sense(vdd) - sense(0)) + reference(vdd) - reference(0))
+    full = vdd * zeros * (sense(vdd) - sense(0))
     return shared, full
 
 

@@ -85,7 +85,9 @@ def test_bitline_energy():
     shared, full = rm.bitline_energy(2, VDD, linear(), linear(), linear())
     level = rm.ideal_vcs(2, VDD)
     assert shared == pytest.approx(VDD * 2 * C * (VDD - level), rel=1e-5)
-    assert full == pytest.approx(VDD * 5 * C * VDD, rel=1e-5)
+    assert full == pytest.approx(VDD * 4 * C * VDD, rel=1e-5)
+    _, one_zero = rm.bitline_energy(2, VDD, linear(), linear(), linear(), zeros=1)
+    assert one_zero == pytest.approx(VDD * C * VDD, rel=1e-5)
 
 
 # Read-fail probability
