@@ -18,6 +18,8 @@ build/code.hex: FORCE
 
 include flow/cal.mk
 include flow/crossings.mk
+include flow/sa.mk
+include flow/records.mk
 include flow/orfs.mk
 
 # Array netlist, the layout's LVS reference

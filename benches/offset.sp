@@ -76,7 +76,9 @@ while step lt 11
     end
   end
   alter vtest dc = vref_level + dv
-  tran 50p 3.9n
+  * Cap the time step at 20 ps: one ff_hot sample lost its time step on the load buffer's
+  * falling edge under the default 50 ps
+  tran 50p 3.9n 0 20p
 
   * read the decision of copy 0
   let last = length(time) - 1

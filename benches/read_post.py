@@ -18,6 +18,15 @@ M = 4
 PINS = ["pchg", "eval", "cal_done", "cal_fail", *(f"a{i}" for i in range(6)), *(f"k{i}" for i in range(3)),
         *(f"dout{i}" for i in range(4))]
 SUPPLIES = ["i(vdd)", "i(vpre)"]
+BLOCKS = {
+    "amplifiers": "i(v.xcore.vamplifiers)",
+    "phases": "i(v.xcore.vphases)",
+    "bitlines": "i(vpre)",
+    "dummies": "i(v.xcore.vdummies)",
+    "wordline": "i(v.xcore.vwordline)",
+    "column": "i(v.xcore.vcolumn)",
+}
+SPLIT_TOLERANCE_PCT = 1.0
 SENSE = [f"xcore.sn{i}" for i in range(4)] + ["xcore.vh", "xcore.vl"]
 BITLINES = [f"xcore.bl{j}" for j in range(16)]
 LEAK = "@n.xcore.xleak.nsg13_lv_nmos[ids]"
@@ -26,7 +35,7 @@ WANTED = {
     "reserved": PINS,
     "share": PINS + ["sae"] + SENSE,
     "retain": PINS + BITLINES,
-    "energy": PINS + SUPPLIES + ["fs_test", "cs"] + SENSE,
+    "energy": PINS + SUPPLIES + [column for column in BLOCKS.values() if column not in SUPPLIES] + ["fs_test", "cs"] + SENSE,
 }
 
 
@@ -248,7 +257,7 @@ def retain_figures(waves, words, vdd):
 
 
 def energy_figures(waves, words, vdd, skip=1, least=3):
-    """Read energy of one word, normal against the full-swing test read, from VDD and vpre together and from vpre alone."""
+    """Read energy of one word, normal against the full-swing test read, from VDD and vpre together, from vpre alone and by block."""
     time, half = waves["time"], vdd / 2
     reads, result = calibrated_reads(waves, vdd)
     normal = [read for read in reads if level_at(time, waves["fs_test"], read["latch"]) < half]
@@ -274,6 +283,20 @@ def energy_figures(waves, words, vdd, skip=1, least=3):
         vcs_v=vcs,
         bitline_expected_pct=k * (vdd - vcs) / ((M + 1) * vdd) * 100,
     )
+
+    # Split each mode by block, and hold the blocks to the supplies' total
+    for suffix, mode, chosen in (("", "normal", normal), ("_fs", "full-swing", full)):
+        total = mean(chosen, SUPPLIES)
+        if total <= 0:
+            raise WaveError(f"the {mode} read draws {total * 1e15:.3g} fJ from VDD and vpre")
+        parts = {block: mean(chosen, [column]) for block, column in BLOCKS.items()}
+        for block, part in parts.items():
+            result[f"{block}_fj{suffix}"] = part * 1e15
+        error = (sum(parts.values()) - total) / total * 100
+        result[f"split_error_pct{suffix}"] = error
+        if abs(error) > SPLIT_TOLERANCE_PCT:
+            raise WaveError(f"the blocks of the {mode} read add up to {sum(parts.values()) * 1e15:.1f} fJ against "
+                            f"{total * 1e15:.1f} fJ from VDD and vpre ({error:+.2f}%), so a block is unmetered or metered twice")
     return result
 
 

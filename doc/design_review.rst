@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan (R1 to
 R7), the first whole circuit was reviewed from its netlists and waveforms (R8 to R11), and the revised plan
 once more (Q1 to Q5). Each finding came with a failing case. The last column names the bench or test that
-covers the finding in this project. Q1 and Q3 concern the Python model, which is not built yet.
+covers the finding in this project.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,11 @@ covers the finding in this project. Q1 and Q3 concern the Python model, which is
    * - R10
      - The charge-sharing read costs more than the full-swing read of the same macro (stretch row 104%).
      - moderate
-     - The stretch row stays printed. The energy split by block is the model's and the datasheet's work.
-     - ``energy`` at tt prints ratio_pct and bitline_ratio_pct
+     - The stretch row stays printed. The energy bench gives each block its own supply ammeter and prints
+       the read energy by block in both modes, and the datasheet shows where the energy goes. Cutting the
+       amplifier and phase-line energy is the first work on the macro.
+     - ``energy`` at tt prints ratio_pct, bitline_ratio_pct and the energy of six blocks in both modes, held to
+       the supplies' total within 1%; doc/datasheet.rst, "Power and energy"
    * - R11
      - The share and mismatch decks ran to 1.0 us while their reads ended near 0.75 us, and CI took 57
        minutes on 8 cores.
@@ -98,6 +101,15 @@ covers the finding in this project. Q1 and Q3 concern the Python model, which is
      - A bench timer in benches/cal_cosim.inc counts read periods after cal_done, and each deck stops when
        its reads are done. The planted circuit fault runs on the decode bench (Q4).
      - .ci/run prints the time of each configuration; README, "Run time"
+   * - Q1
+     - At ss_cold an NMOS share switch passes at most about 0.4 V, while the ideal V_CS is 0.48 V at K = 4
+       and 0.63 V at K = 7, so a model of linear capacitors misses the transistors by 20 to 58%.
+     - serious
+     - The model bench measures each unit's charge against voltage from 0 V to VDD, the switches' channel
+       charge and their pass level at each K, all at the corner that it predicts, and solves the share as
+       charge conservation that stops at the pass level.
+     - row model_vcs at every corner (5.3% worst at ss_cold, where the core clips at 0.43 V); the planted
+       dummy fault tests/faults/dummy_joins_early.patch, caught by model_vcs
    * - Q2
      - Benches tied to a column with fifteen '0' cells, and a sign-off path tied to code/rom.hex in four
        places, could not sign off a real code.
@@ -105,6 +117,15 @@ covers the finding in this project. Q1 and Q3 concern the Python model, which is
      - As R8. Only the test of code/rom.hex requires a column with fifteen '0' cells. The array and retain
        benches print the count that they found.
      - tests/test_rom_array.py; retain and array benches print zeros
+   * - Q3
+     - A model run without samples loads no mismatch models, so it cannot measure the offset sigma at each
+       corner, and KLU in the shared options stops .noise.
+     - moderate
+     - ``make sa-records`` runs the offset bench with 100 fixed-seed samples at each of the five corners and
+       the sa_noise bench, and writes model/records/sa_corners.csv, which the read-fail record reads through
+       model/records.py. The noise deck selects the sparse solver in its own options line, so the transient
+       benches keep KLU.
+     - tests/test_records.py; ``make sa-records``, below
    * - Q4
      - The crossed column groups were thought to be caught only by the 64-word read, and CI was near 58
        minutes.

@@ -122,3 +122,29 @@ in 13 of 20 samples, and input devices of twice the width 10.7 mV. The inputs ar
 are their copies on the stubs and the dummies, which adds about 4 fF to every unit. The offset sigma is 7.2 mV
 over 100 samples at tt, 9.4 mV at ff, 1.08 V, 105 C and 10.7 mV at ff, 1.32 V, 105 C with capacitors at wcs,
 and the read at ss_cold keeps its access time (3.99 ns).
+
+Model short of the dummies' charge
+----------------------------------
+
+The first model bench at tt put V_CS 12 to 14% under the whole core at K = 1 to 5. It measured the dummy's
+charge on a ramp up from 0 V, on which the amplifier-input copies follow the node only up to VDD - Vtn. In a
+read the copies' gates start precharged at VDD and give their charge from there, about 8 fC a dummy. The
+bench now holds the dummy at VDD through a precharge, takes its charge on the ramp down, and corrects the
+leak from the holds at VDD and 0 V. The model then agreed within 1.9% at tt.
+
+Pass level from a stiff source
+------------------------------
+
+The first pass level came from one switch charging one unit from VDD through a cs window, 0.50 V at
+ss_cold. The core clips near 0.43 V there, so the model ran 8.8% over the core at K = 7. In a read, K
+switches charge the bus and every unit charges from the bus through its own switch, so the last step runs
+with a small drain voltage. The pass level now comes from that arrangement at each K (0.38 V at K = 1 to
+0.46 V at K = 7 at ss_cold), and the worst error at ss_cold is 5.3%.
+
+Offset sample lost its time step
+--------------------------------
+
+At ff_hot, sample 42 of the offset bench stopped with "timestep too small" on the internal node of the load
+buffer, on its falling edge, in the fifth step of the trip-point search. That run of ``make sa-records``
+gave no record. The offset deck now caps the time step at 20 ps, and the same sample decides at 6.6 to
+7.4 mV.

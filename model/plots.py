@@ -99,16 +99,16 @@ def energy_figures(path):
 
 
 def energy_plot(figures, path):
-    names = [f"{block}_fj" for block, _ in BLOCKS] + [f"{block}_fs_fj" for block, _ in BLOCKS]
+    names = [f"{block}_fj" for block, _ in BLOCKS] + [f"{block}_fj_fs" for block, _ in BLOCKS]
     if missing := [name for name in names if name not in figures]:
         raise PlotError(f"the energy figures lack {', '.join(missing)}")
     figure, axes = small_figure()
     positions = np.arange(len(BLOCKS))
     axes.barh(positions + 0.2, [figures[f"{block}_fj"] for block, _ in BLOCKS], 0.4, label="charge-sharing read")
-    axes.barh(positions - 0.2, [figures[f"{block}_fs_fj"] for block, _ in BLOCKS], 0.4, label="full-swing test read")
+    axes.barh(positions - 0.2, [figures[f"{block}_fj_fs"] for block, _ in BLOCKS], 0.4, label="full-swing test read")
     axes.set_yticks(positions, [label for _, label in BLOCKS])
     axes.set_xlabel("energy per read (fJ)")
-    axes.set_title("Read energy by block at tt, word with the most '0' bits, extracted array", fontsize=9)
+    axes.set_title("Energy per read by block at tt, extracted array", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, path)
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import rom_model as rm  # noqa: E402
-from records import load_sa_corners  # noqa: E402
+from records import RecordError as SenseRecordError, load_sa_corners  # noqa: E402
 from rom_array import read_code, retain_column, zeros  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
@@ -58,16 +58,15 @@ def curves(record):
 def corner_rows(record, sa, words, loss):
     nodes = curves(record)
     worst_zeros = zeros(words, retain_column(words))
-    sigma = (sa["offset_sigma_mv"] ** 2 + (sa["noise_uv"] / 1e3) ** 2) ** 0.5
-    reserved = [words[w] if w in RESERVED_WORDS else None for w in range(len(words))]
+    sigma = (sa.offset_sigma_mv ** 2 + sa.noise_mv ** 2) ** 0.5
     rows, fail_reserved = [], {}
     for k in rm.K_RANGE:
         level = float(record["model_vcs_v"][str(k)])
         reference_error = rm.vref(level, nodes["vh"], nodes["vl"]) - level / 2
-        common = dict(reference_error=reference_error, offset_sigma=sa["offset_sigma_mv"] / 1e3,
-                      noise_sigma=sa["noise_uv"] / 1e6, worst_loss=loss, worst_zeros=worst_zeros)
+        common = dict(reference_error=reference_error, offset_sigma=sa.offset_sigma_mv / 1e3,
+                      noise_sigma=sa.noise_mv / 1e3, worst_loss=loss, worst_zeros=worst_zeros)
         fail = rm.read_fail(words, level, **common)
-        fail_reserved[k] = rm.read_fail([w if w is not None else 0x5 for w in reserved], level, **common)
+        fail_reserved[k] = rm.read_fail(words, level, addresses=RESERVED_WORDS, **common)
         rows.append({"corner": record["corner"], "k": k, "model_vcs_v": f"{level:.4f}",
                      "core_vcs_v": f"{float(record['core_vcs_v'][str(k)]):.4f}",
                      "vref_error_mv": f"{reference_error * 1e3:.2f}", "sigma_mv": f"{sigma:.2f}",
@@ -93,11 +92,9 @@ def main(argv=None):
         sa = load_sa_corners(args.sa)
         rows = []
         for corner in CORNERS:
-            if corner not in sa:
-                raise RecordError(f"{args.sa}: no {corner}")
             print(f"read_fail: {corner}", flush=True)
             rows += corner_rows(load_model(args.models, corner), sa[corner], words, loss)
-    except (RecordError, rm.ModelError, ValueError) as error:
+    except (RecordError, SenseRecordError, rm.ModelError, ValueError) as error:
         print(f"read_fail: {error}")
         return 1
 

@@ -136,8 +136,8 @@ def column_zeros(words):
     return zeros
 
 
-def amplifier_margins(words, level, reference_error, worst_loss, worst_zeros):
-    """Worst '1' and '0' margins that each amplifier sees over every word.
+def amplifier_margins(words, level, reference_error, worst_loss, worst_zeros, addresses=None):
+    """Worst '1' and '0' margins that each amplifier sees over the words read (every word by default).
 
     A '1' loses a share of V_CS to the '0' cells of its column, in proportion to their number, with
     worst_loss on the column of worst_zeros cells. A '0' is taken as fully discharged at sae.
@@ -147,7 +147,8 @@ def amplifier_margins(words, level, reference_error, worst_loss, worst_zeros):
     margins = []
     for bit in range(BITS):
         one = zero = math.inf
-        for word, value in enumerate(words):
+        for word in addresses if addresses is not None else range(len(words)):
+            value = words[word]
             if value >> bit & 1:
                 loss = worst_loss * zeros[column(word, bit)] / worst_zeros if worst_zeros else 0.0
                 one = min(one, level * (1 - max(loss, 0.0)) - reference)
@@ -157,20 +158,24 @@ def amplifier_margins(words, level, reference_error, worst_loss, worst_zeros):
     return margins
 
 
-def read_fail(words, level, reference_error, offset_sigma, noise_sigma, worst_loss=0.0, worst_zeros=15):
+def read_fail(words, level, reference_error, offset_sigma, noise_sigma, worst_loss=0.0, worst_zeros=15, addresses=None):
     """Probability that some word of the code misreads: each amplifier's offset is fixed for the
     part, the noise is drawn again at every read, and both add as Gaussians."""
     if offset_sigma < 0 or noise_sigma < 0:
         raise ModelError("a sigma is negative")
     sigma = math.hypot(offset_sigma, noise_sigma)
-    passing = 1.0
-    for one, zero in amplifier_margins(words, level, reference_error, worst_loss, worst_zeros):
+
+    # Sum the logs of the passing probabilities, so that a fail far below 1e-16 is kept
+    log_passing = 0.0
+    for one, zero in amplifier_margins(words, level, reference_error, worst_loss, worst_zeros, addresses):
         if sigma == 0:
             fail = float(one <= 0 or zero <= 0)
         else:
             fail = min(1.0, normal_tail(one / sigma) + normal_tail(zero / sigma))
-        passing *= 1 - fail
-    return 1 - passing
+        if fail >= 1.0:
+            return 1.0
+        log_passing += math.log1p(-fail)
+    return max(0.0, -math.expm1(log_passing))
 
 
 def calibrated_k(fail_by_k, guard=1, k_max=7):

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
+import read_fail  # noqa: E402
 import rom_model as rm  # noqa: E402
 
 VDD = 1.2
@@ -119,6 +120,11 @@ def test_read_fail_takes_the_worst_column_in_either_order():
     assert rm.amplifier_margins(flipped, 0.3, 0.0, 0.2, 15)[0][0] == pytest.approx(0.3 * 0.8 - 0.15)
 
 
+def test_read_fail_keeps_small_probabilities():
+    per_amplifier = 2 * rm.normal_tail(12)
+    assert rm.read_fail(HALF, 0.3, 0.0, 0.0125, 0.0) == pytest.approx(4 * per_amplifier, rel=1e-6)
+
+
 def test_read_fail_rejects_a_negative_sigma():
     with pytest.raises(rm.ModelError):
         rm.read_fail(ONES, 0.3, 0.0, -0.01, 0.0)
@@ -204,3 +210,40 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_read_fail_of_some_addresses_only():
+    # Word 1 alone holds a '1' with no margin; reading the others leaves it out
+    words = [0x0] * 64
+    words[1] = 0x1
+    assert rm.read_fail(words, 0.3, 0.15, 0.01, 0.0) == pytest.approx(0.5, rel=1e-9)
+    assert rm.read_fail(words, 0.3, 0.15, 0.01, 0.0, addresses=[0, 2, 3]) < 1e-20
+
+
+# Read-fail record inputs
+
+
+def test_retention_record(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\none_retention,ff_hot,96.5,%,schematic\n")
+    assert read_fail.load_retention(path) == pytest.approx(0.035)
+    path.write_text("row,where,value,unit,netlist\none_retention,ff_hot,102.9,%,schematic\n")
+    assert read_fail.load_retention(path) == 0.0
+    path.write_text("row,where,value,unit,netlist\none_retention,tt,96.5,%,schematic\n")
+    with pytest.raises(read_fail.RecordError):
+        read_fail.load_retention(path)
+    path.write_text("row,where,value,unit,netlist\none_retention,ff_hot,lots,%,schematic\n")
+    with pytest.raises(read_fail.RecordError):
+        read_fail.load_retention(path)
+    with pytest.raises(read_fail.RecordError):
+        read_fail.load_retention(tmp_path / "none.csv")
+
+
+def test_model_record_of_the_wrong_corner_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model.json").write_text('{"corner": "ff_hot"}')
+    with pytest.raises(read_fail.RecordError):
+        read_fail.load_model(tmp_path, "tt")
+    (tmp_path / "tt" / "model.json").write_text('{"corner": ')
+    with pytest.raises(read_fail.RecordError):
+        read_fail.load_model(tmp_path, "tt")

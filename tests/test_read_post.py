@@ -1,5 +1,6 @@
 """Read bench figures on synthetic waveforms"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -281,24 +282,148 @@ def test_retain_empty_bitline_fails():
         read_post.retain_figures(waves, WORDS, VDD)
 
 
+NORMAL_SPLIT = {"amplifiers": 6e-6, "phases": 4e-6, "bitlines": 5e-6, "dummies": 1.5e-6, "wordline": 3e-6, "column": 0.5e-6}
+FULL_SPLIT = {"amplifiers": 9e-6, "phases": 6e-6, "bitlines": 20e-6, "dummies": 0.0, "wordline": 3.5e-6, "column": 1.5e-6}
+
+
+def energy_waves(normal=NORMAL_SPLIT, full=FULL_SPLIT):
+    """Word 4 read sixteen times, the last eight in the full-swing test read, each block drawing a steady current."""
+    waves = synthetic([(4, 0x0)] * 16, current=0.0)
+    time = waves["time"]
+    in_full = time > 3 * PERIOD + 8 * PERIOD
+    waves["fs_test"] = np.where(in_full, VDD, 0.0)
+    waves["cs"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(int(time[-1] // PERIOD) + 1) for t, v in ((5.5e-9, VDD), (8.5e-9, 0))])
+    for name in read_post.SENSE:
+        waves[name] = np.full_like(time, 0.34)
+    waves["i(vdd)"] = np.zeros_like(time)
+    for block, column in read_post.BLOCKS.items():
+        waves[column] = np.where(in_full, -full[block], -normal[block])
+        if column != "i(vpre)":
+            waves["i(vdd)"] += waves[column]
+    return waves
+
+
 def test_energy_known_answer():
     print("energy: 20 uA normal against 40 uA full swing, vpre 5 uA against 20 uA")
-    reads = [(4, 0x0)] * 16
-    waves = synthetic(reads, current=0.0)
-    time = waves["time"]
-    switch = 3 * PERIOD + 8 * PERIOD
-    full = time > switch
-    waves["fs_test"] = np.where(full, VDD, 0.0)
-    waves["cs"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(int(time[-1] // PERIOD) + 1) for t, v in ((5.5e-9, VDD), (8.5e-9, 0))])
-    for name in [f"xcore.sn{i}" for i in range(4)] + ["xcore.vh", "xcore.vl"]:
-        waves[name] = np.full_like(time, 0.34)
-    waves["i(vdd)"] = np.where(full, -20e-6, -15e-6)
-    waves["i(vpre)"] = np.where(full, -20e-6, -5e-6)
-    result = read_post.energy_figures(waves, WORDS, VDD)
+    result = read_post.energy_figures(energy_waves(), WORDS, VDD)
     assert result["ratio_pct"] == pytest.approx(50.0, rel=1e-3)
     assert result["bitline_ratio_pct"] == pytest.approx(25.0, rel=1e-3)
     assert result["energy_pj"] == pytest.approx(20e-6 * VDD * PERIOD * 1e12, rel=1e-3)
+    assert result["full_swing_energy_pj"] == pytest.approx(40e-6 * VDD * PERIOD * 1e12, rel=1e-3)
     assert result["bitline_expected_pct"] == pytest.approx(2 * (VDD - 0.34) / (5 * VDD) * 100, rel=1e-3)
+
+
+def test_energy_split_known_answer():
+    print("energy: each block's steady current, normal and full swing, as fJ a read")
+    result = read_post.energy_figures(energy_waves(), WORDS, VDD)
+    for block in read_post.BLOCKS:
+        print(f"  {block}: {result[f'{block}_fj']:.2f} and {result[f'{block}_fj_fs']:.2f} fJ")
+        assert result[f"{block}_fj"] == pytest.approx(NORMAL_SPLIT[block] * VDD * PERIOD * 1e15, rel=1e-3, abs=1e-3)
+        assert result[f"{block}_fj_fs"] == pytest.approx(FULL_SPLIT[block] * VDD * PERIOD * 1e15, rel=1e-3, abs=1e-3)
+    assert result["amplifiers_fj"] == pytest.approx(144.0, rel=1e-3)
+    assert result["split_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["split_error_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("fault", ["unmetered", "sign", "twice"])
+def test_energy_split_that_misses_the_total_fails(fault):
+    print(f"energy: a block {fault} in the full-swing read")
+    waves = energy_waves()
+    column = read_post.BLOCKS["phases"]
+    in_full = waves["fs_test"] > VDD / 2
+    if fault == "unmetered":
+        waves[column][in_full] = 0.0
+    elif fault == "sign":
+        waves[column][in_full] *= -1
+    else:
+        waves[column][in_full] *= 2
+    with pytest.raises(read_post.WaveError, match="full-swing"):
+        read_post.energy_figures(waves, WORDS, VDD)
+
+
+def test_energy_split_within_tolerance_passes():
+    print("energy: a block 0.5% of the total short still passes")
+    waves = energy_waves()
+    column = read_post.BLOCKS["column"]
+    waves[column] = waves[column] + 0.005 * 20e-6 * (waves["fs_test"] < VDD / 2)
+    result = read_post.energy_figures(waves, WORDS, VDD)
+    assert result["split_error_pct"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_energy_missing_block_column_fails(tmp_path):
+    print("energy: data file without the amplifiers' ammeter")
+    waves = energy_waves()
+    del waves[read_post.BLOCKS["amplifiers"]]
+    path = write(waves, tmp_path / "read.data")
+    with pytest.raises(read_post.WaveError, match="amplifiers"):
+        read_post.load(path, read_post.WANTED["energy"])
+    code = str(ROOT / "code" / "rom.hex")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "read_post.py"), "--mode", "energy", "--data", str(path),
+                           "--vdd", "1.2", "--code", code, "--built", code], capture_output=True, text=True)
+    assert done.returncode != 0 and "amplifiers" in done.stderr
+
+
+def test_energy_garbled_block_column_fails(tmp_path):
+    print("energy: a word in the dummies' ammeter column is not a number")
+    path = write(energy_waves(), tmp_path / "read.data")
+    lines = path.read_text().split("\n")
+    column = lines[0].split().index(read_post.BLOCKS["dummies"])
+    words = lines[200].split()
+    words[column] = "1.5e-6x"
+    lines[200] = " ".join(words)
+    path.write_text("\n".join(lines))
+    code = str(ROOT / "code" / "rom.hex")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "read_post.py"), "--mode", "energy", "--data", str(path),
+                           "--vdd", "1.2", "--code", code, "--built", code], capture_output=True, text=True)
+    assert done.returncode != 0 and ":201: not a row of numbers" in done.stderr
+    assert "amplifiers_fj" not in done.stdout
+
+
+def test_energy_command_line_prints_the_split(tmp_path):
+    print("energy: command line on a written file")
+    path = write(energy_waves(), tmp_path / "read.data")
+    code = str(ROOT / "code" / "rom.hex")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "read_post.py"), "--mode", "energy", "--data", str(path),
+                           "--vdd", "1.2", "--code", code, "--built", code], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(printed["bitlines_fj"]) == pytest.approx(120.0, rel=1e-3)
+    assert float(printed["bitlines_fj_fs"]) == pytest.approx(480.0, rel=1e-3)
+
+
+def netlist_cards(path):
+    """Each card of a netlist on one line, split into words, without comments."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    return [line.split() for line in text.split("\n") if line.strip() and not line.startswith("*")]
+
+
+def test_energy_core_is_rom_core_with_ammeters():
+    print("energy core: rom_core's blocks and nets, each block on its own ammeter")
+    plain = netlist_cards(ROOT / "spice" / "rom_core.spice")
+    metered = netlist_cards(ROOT / "benches" / "energy_core.inc")
+    assert [card for card in metered if card[0] == ".subckt"] == [card for card in plain if card[0] == ".subckt"]
+
+    # Map every ammeter's block side back to VDD
+    ammeters = {card[0].lower(): card[1] for card in metered if card[0][0] in "vV"}
+    assert all(card[2:] == ["VDD", "0"] for card in metered if card[0][0] in "vV")
+    to_plain = {net: "VDD" for net in ammeters.values()}
+    instances = {card[0]: card[1:] for card in plain if card[0][0] in "xX"}
+    placed = {card[0]: [to_plain.get(net, net) for net in card[1:]] for card in metered if card[0][0] in "xX"}
+    assert placed == instances
+
+    # Each ammeter feeds exactly one kind of block, and every block is on one
+    cells = {"vamplifiers": "rom_sa", "vphases": "rom_share", "vdummies": "rom_dummy", "vwordline": "rom_wldrv",
+             "vcolumn": "rom_colmux"}
+    for source, net in ammeters.items():
+        fed = {card[-1] for card in metered if card[0][0] in "xX" and net in card[1:-1]}
+        assert fed == {cells[source]}, source
+    assert not [card for card in metered if card[0][0] in "xX" and "VDD" in card[1:-1]]
+    assert {f"i(v.xcore.{source})" for source in ammeters} == set(read_post.BLOCKS.values()) - set(read_post.SUPPLIES)
+
+    # The deck writes every column that the split reads
+    deck = " ".join(" ".join(card) for card in netlist_cards(ROOT / "benches" / "energy.sp")).lower()
+    written = deck.split("wrdata read.data", 1)[1].split(".endc")[0].split()
+    assert set(read_post.WANTED["energy"]) <= set(written)
 
 
 def test_energy_needs_both_reads():

@@ -1,0 +1,37 @@
+* ROM core with an ammeter on each block
+
+* The blocks and nets of spice/rom_core.spice under the same name and ports, so that the read fixture
+* places it unchanged. Each block draws VDD through its own 0 V source, and vpre feeds the bitlines
+* alone. tests/test_read_post.py holds the two netlists to each other.
+.subckt rom_core VDD VSS vpre a0 a1 a2 a3 a4 a5 k0 k1 k2 pchg cs eval sae fs_test dout0 dout1 dout2 dout3
+
+* Supply ammeters
+Vamplifiers vdd_amplifiers VDD 0
+Vphases vdd_phases VDD 0
+Vdummies vdd_dummies VDD 0
+Vwordline vdd_wordline VDD 0
+Vcolumn vdd_column VDD 0
+
+Xshare vdd_phases VSS vpre pchg cs eval sae fs_test p_pchg p_pchgb p_cs p_eval p_sae
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ sn0 sn1 sn2 sn3 bh bll vh vl bus rom_share
+
+Xdummy vdd_dummies VSS vpre p_pchgb p_cs k0 k1 k2 dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bus rom_dummy
+
+Xwldrv vdd_wordline VSS p_pchg p_eval a2 a3 a4 a5
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rom_wldrv
+
+Xcolmux vdd_column VSS p_pchg a0 a1
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ sn0 sn1 sn2 sn3 rom_colmux
+
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bh bll VSS rom_array
+
+Xsa0 vdd_amplifiers VSS p_sae sn0 vh vl dout0 rom_sa
+Xsa1 vdd_amplifiers VSS p_sae sn1 vh vl dout1 rom_sa
+Xsa2 vdd_amplifiers VSS p_sae sn2 vh vl dout2 rom_sa
+Xsa3 vdd_amplifiers VSS p_sae sn3 vh vl dout3 rom_sa
+
+.ends rom_core

@@ -1,0 +1,658 @@
+Charge-sharing boot ROM, IHP SG13G2
+===================================
+
+The macro is a 256-bit read-only memory for the boot code of a microcontroller on IHP SG13G2. It holds 64
+words of 4 bits and reads one word a cycle at 50 MHz, from 1.08 to 1.32 V and -40 to 105 C, on sg13_lv
+devices only. Its bitlines never swing to the rail. Every read shares the charge of K dummy bitlines,
+precharged to VDD, with the four selected bitlines and a reference column C_H, which sets the bitline swing to
+
+    V_CS = K / (M + 1 + K) · VDD,  M = 4
+
+and joining C_H with an empty column C_L gives the reference V_REF = V_CS/2. All of these capacitors are
+copies of a bitline, so the swing follows a ratio of columns and not an absolute capacitance. At power-up
+the start-up search rom_cal raises K until two reserved rows read correctly twice, then adds one guard step.
+
+The technique follows "A Low Power Charge Sharing ROM using Dummy Bit Lines" (Journal of the Institute of
+Electronics Engineers of Korea, SD, 2004), Section III.2 for the shared capacitors and Fig. 6 for the
+four-input sense amplifier.
+
+Block diagram
+-------------
+
+::
+
+   addr[5:0] ──►┌──────────┐ a[5:0]  ┌───────────────┐ wl[15:0] ┌─────────────────────────────┐
+   clk, rst_n ─►│ rom_cal  │────────►│ rom_wldrv     │─────────►│ rom_array 16 x 26           │
+                │ (SV)     │         │ latch, NAND   │          │ bl[15:0] dbl[7:0] bh  bll   │
+   cal_done  ◄──│ K search │ k[2:0]  │ predecode     │          └──┬────────┬───────┬────┬───┘
+   cal_fail  ◄──│ addr mux │──────┐  └───────────────┘             │        │       │    │
+                └────▲─────┘      ▼                                ▼        ▼       ▼    ▼
+                     │       ┌──────────┐  bus   ┌──────────┐  ┌─────────────────────────┐
+   pchg cs eval sae ─┼──────►│ rom_dummy│───────►│ rom_share│◄─│ rom_colmux 4:1, latch   │
+   fs_test, vpre ────┼──────►└──────────┘        └────┬─────┘  └────────────┬────────────┘
+                     │                          vh, vl (V_REF)         sn[3:0]
+                     │                      ┌─────────▼──────────────────────▼─┐
+                     └──────── dout[3:0] ───│ rom_sa x4: isolation, latch, SR  │
+                                            └──────────────────────────────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Block
+     - File
+     - Function
+   * - rom_array
+     - build/rom_array.spice, layout/rom_array.py
+     - 16 rows by 16 data columns, 8 dummy columns, C_H and C_L. A '0' cell has its source contact to VSS,
+       so every bitline carries the same drain load whatever the code. Written and drawn from the code.
+   * - rom_wldrv
+     - spice/rom_wldrv.spice
+     - address latches for a[5:2], predecode and 16 NAND3 wordline drivers gated by eval
+   * - rom_colmux
+     - spice/rom_colmux.spice
+     - address latches for a[1:0] and the 4:1 NMOS column mux onto the sense nodes sn[3:0]
+   * - rom_share
+     - spice/rom_share.spice
+     - phase buffers, discharge and precharge of the units, the share switches onto the bus, C_H and C_L
+       and their join switch
+   * - rom_dummy
+     - spice/rom_dummy.spice
+     - the thermometer decode of k and eight dummy units with copies of every load of a data unit
+   * - rom_sa
+     - spice/rom_sa.spice
+     - four-input PMOS latch amplifier with input isolation and an SR output latch, one a bit
+   * - rom_cal
+     - rtl/rom_cal.sv
+     - start-up search for K and the address mux, with a latch clock gate
+
+Pins
+----
+
+.. list-table:: Analog core (spice/rom_core.spice)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - vpre
+     - supply
+     - precharge supply of the dummies and of the full-swing read, tied to VDD
+   * - a[5:0]
+     - input
+     - word address, latched while pchg is high
+   * - k[2:0]
+     - input
+     - number of dummies joined, 1 to 7
+   * - pchg, cs, eval, sae
+     - input
+     - read phases (below)
+   * - fs_test
+     - input
+     - high for the full-swing test read, which precharges the bitlines to vpre and shares no charge
+   * - dout[3:0]
+     - output
+     - data, held by the SR latch until the next sae
+
+.. list-table:: Start-up search (rtl/rom_cal.sv)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 50 MHz clock, asynchronous reset, released through a two-stage synchroniser
+   * - addr[5:0]
+     - input
+     - the controller's address, passed to a[5:0] once cal_done is high
+   * - dout[3:0]
+     - input
+     - the core's data
+   * - a[5:0], k[2:0]
+     - output
+     - to the core
+   * - cal_done, cal_fail
+     - output
+     - the search has ended; it found no K that reads
+
+Read cycle
+----------
+
+A read takes one 20 ns cycle. The bench sources give every phase 50 ps edges through kit buffers.
+
+::
+
+   ns      0  0.5      4.5 5.5     8.5 9.5   12                  19.5 20
+   pchg    ___/‾‾‾‾‾‾‾‾‾\______________________________________________/‾
+   cs      __________________/‾‾‾‾‾‾‾\______________________________________
+   eval    ‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   sae     ‾‾‾\_____________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   dout    ======================================X== word ==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Phase
+     - Action
+   * - pchg, 0.5 to 4.5 ns
+     - The address latches are transparent. The data units, C_H and C_L are discharged to 0 V, and the
+       dummies and their amplifier-input copies are precharged to vpre.
+   * - cs, 5.5 to 8.5 ns
+     - The four sense nodes, C_H and the K enabled dummies share charge on the bus, which gives V_CS.
+   * - eval, from 9.5 ns
+     - The selected wordline rises, and a '0' cell discharges its bitline. C_H joins C_L, which gives V_REF.
+   * - sae, from 12 ns
+     - The amplifiers' inputs are isolated, the tails turn on, and each latch compares its sense node with
+       V_REF. The SR latch holds the result on dout.
+
+doc/read_waveform.png shows one read at ss_cold and K = 2 (model/plots.py, from the model bench's core run
+in ``make records``).
+
+.. image:: read_waveform.png
+
+Start-up search
+---------------
+
+After reset, rom_cal starts at K = 1. It reads the reserved words 56 to 63 (rows 14 and 15, holding 0x5 and
+0xA in every column group) twice over. If every read matches, it raises K by one guard step, saturating at
+7, and sets cal_done. At the first misread it raises K and starts the rows again. If K = 7 still misreads, it
+sets cal_done and cal_fail. Each search step takes one cycle, so the search ends within about 20 cycles of
+reset at the calibrated K = 2. Once cal_done is high, the clock gate stops the search registers and addr
+passes to a. The reserved words are part of the code (words 56 to 59 must be 0x5, words 60 to 63 0xA).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply VDD, vpre
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Clock
+     - 50 MHz, phases as above
+   * - Devices
+     - sg13_lv MOSFETs, MIM capacitors (cap_cmim) for the trims, IHP SG13G2 standard cells in the benches
+
+The sign-off corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff,
+1.32 V, 105 C, bcs passives), sf_hot (sf, 1.08 V, 105 C) and fs_cold (fs, 1.08 V, -40 C).
+
+Stability and start-up
+----------------------
+
+The macro holds no feedback amplifier and no self-biased block, so no loop-stability or start-up analysis
+applies. The sense amplifier is a clocked latch whose positive feedback is meant to regenerate, and it is
+cleared every cycle. Every reference level is a ratio of switched capacitors, and no bias current or bias
+voltage is generated on chip. The only state that must come up at power-up is the start-up search, which
+the reset test (tests/logic/tb_reset.sv) holds to known outputs from reset.
+
+Specification
+-------------
+
+Every circuit figure below comes from the extracted array (the drawn 16 x 26 array, capacitance only) with
+the periphery as schematics, from the CI run of ``signoff run signoff/rom.toml`` named under "Runs" at the
+end. The model figure comes from the Python model against the same transistors. The flow figures come
+from standard cells with extracted wires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 24 11 22
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - All 64 words read after calibration (read_typical, read_every_corner)
+     - 0 misread
+     - 0 at every corner, cal_k = 2
+     - all five
+     - read bench, extracted array
+   * - Start-up search fails (startup)
+     - 0
+     - 0 at every corner
+     - all five
+     - read bench, extracted array
+   * - Reserved rows under mismatch (reserved_rows_mismatch)
+     - 0 misread
+     - 0 in each of 30 samples
+     - tt
+     - mismatch bench, extracted array
+   * - Access time, eval to 90% (access_time)
+     - 6 ns
+     - 3.99 ns worst, 3.34 ns at tt
+     - ss_cold
+     - read bench, extracted array
+   * - V_CS against K/(M+1+K)·VDD (vcs_error)
+     - 12%
+     - 2.8% worst, 1.4% at tt
+     - ff_hot
+     - share bench, extracted array
+   * - abs(V_REF - V_CS/2) (vref_error)
+     - 25 mV
+     - 7.3 mV worst, 5.4 mV at tt
+     - ss_cold
+     - share bench, extracted array
+   * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
+     - 12 mV
+     - 7.2 mV
+     - tt
+     - offset bench, schematic
+   * - A '1' kept through 10 ns of evaluate (one_retention)
+     - 85%
+     - 102.9%
+     - ff_hot
+     - retain bench, extracted array
+   * - Supply power at 50 MHz (supply_power)
+     - 50 uW
+     - 30.7 uW
+     - tt
+     - read bench, extracted array
+   * - Read energy against a full-swing read (read_energy_ratio, stretch)
+     - 50%
+     - 102.4%, missed
+     - tt
+     - energy bench, extracted array
+   * - Model against the transistors on V_CS, K = 1 to 7 (model_vcs)
+     - 10%
+     - 5.3% worst, 2.2% at tt
+     - ss_cold
+     - model bench: model, and the extracted array
+   * - Wordline and column select faults (column_decode)
+     - 0
+     - 0 at every corner
+     - all five
+     - decode bench, extracted array
+   * - Logic bench and reset test (logic_bench, logic_reset)
+     - 0, 0
+     - 0 failures, 0 unknown outputs
+     - none
+     - Icarus
+   * - rom_cal routed by the stock flow (flow_violations)
+     - 0
+     - 0
+     - none
+     - OpenROAD flow
+   * - rom_cal setup and hold slack, 5% derate (flow_setup_slack, flow_hold_slack)
+     - 0 ns
+     - 0.84 ns and 0.12 ns
+     - slow and fast Liberty
+     - OpenROAD flow
+   * - Array DRC and LVS (signoff/rom_array.toml)
+     - 0, match
+     - 0 errors, 416 devices and 43 ports match
+     - none
+     - drawn array
+   * - Array retention alone (array_retention, signoff/rom_array.toml)
+     - 85%
+     - 96.8%
+     - ff_hot
+     - array bench, extracted array
+
+The read energy row is a stretch row and is missed. The next section gives the reason.
+
+Power and energy
+----------------
+
+The macro draws 30.7 uW at 50 MHz and tt while it reads every word of the code (read bench). rom_cal adds
+8.3 uW after cal_done at 50 MHz (flow bench, typical Liberty corner, with the controller reading a random
+word every cycle), so the two together draw about 39 uW.
+
+The energy bench reads the word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, then in
+the full-swing test read, with each block on its own supply ammeter (benches/energy_core.inc). At tt:
+
+.. list-table:: Energy per read by block, tt, extracted array
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Charge-sharing read (fJ)
+     - Full-swing read (fJ)
+   * - Array and bitlines (vpre)
+     - 65.1
+     - 142.6
+   * - Dummies (enables and share gates)
+     - 23.3
+     - 0.1
+   * - Wordline path
+     - 38.5
+     - 37.9
+   * - Column path
+     - 2.8
+     - 2.7
+   * - Phase buffers and switch gates
+     - 211.9
+     - 156.0
+   * - Amplifiers
+     - 218.9
+     - 208.3
+   * - Total
+     - 560.5
+     - 547.5
+
+The charge-sharing read takes 46% of the full-swing read's bitline energy, but the bitlines are only 12% of
+a read. The amplifiers and the phase lines take 77%, the same in both modes or more in the charge-sharing
+read, which drives the share switches and the dummy gates. So the ratio of whole reads is 102%, and the
+stretch row is missed. At 16 rows the periphery dominates. The technique pays in the hierarchical 64-row
+version, where the bitlines carry four times the cells, and cutting the amplifier and phase-line energy is
+the first work on this macro. doc/energy_by_block.png plots the table (model/plots.py).
+
+.. image:: energy_by_block.png
+
+Python model
+------------
+
+model/rom_model.py holds the model's equations, and model/bench.py is the model bench (``signoff sim
+signoff/rom.toml model --corner C``). At each corner, the bench runs three simulations of the kit's
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so that the model takes its parameters from the
+corner that it predicts:
+
+1. The blocks placed as in rom_core, with the phases idle and one node at a time forced through a slow ramp
+   from 0 V to VDD and back (a sense node, C_H, C_L), or from a precharge at VDD down and back up (a dummy).
+   The charge against voltage of each follows from the ramp currents. The units are not linear. Above
+   VDD - Vtn, the mux device cuts the bitline off and the isolation devices cut off the amplifier gates, so
+   a sense node takes 31.6 fF per volt up to about 0.6 V and far less above it (tt).
+2. One share switch with both ends held at each level while its gate ramps up and back. This gives the
+   charge that its channel and overlaps take as it turns on, Q_sw(V), about 1 fC at tt. A set of share
+   fixtures with K switches from VDD onto a bus and one switch from the bus into each of five unit-sized
+   MIM capacitors, through one cs window, gives the pass level at each K. Above that level the switches
+   cut off. It is near 0.45 V at ss_cold.
+3. The whole core with the extracted array, with K stepping from 1 to 7 every two reads and the reserved
+   words alternating. V_CS is the mean of the four sense nodes 0.2 ns before eval in the second read at
+   each K.
+
+The model solves the share as charge conservation on the joined nodes, with the dummies giving charge from
+VDD down and the sense nodes and C_H taking it from 0 V:
+
+    M·[Q_S(V) - Q_S(0)] + Q_H(V) - Q_H(0) = K·[Q_D(VDD) - Q_D(V)] + (M + 1 + K)·Q_sw(V)/2
+
+Half of the switch charge returns to the bus as the switches turn off and comes back at the next share.
+If V exceeds the pass level at that K, the low side stops at the pass level and the dummies keep the rest.
+Each sense node then takes half its own switch's charge as the switch turns off:
+
+    V_CS = V - Q_sw(V) / (2·C_S(V))
+
+The bench prints the worst error of the model against the core over K = 1 to 7 as model.vcs_error_pct.
+doc/vcs_against_k.png shows both at every corner (records run, ``make records``).
+
+.. list-table:: Model against the transistors, worst over K = 1 to 7
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Error
+     - Worst K
+     - Pass level at K = 7
+   * - tt
+     - 2.2%
+     - 1
+     - 0.65 V
+   * - ss_cold
+     - 5.3%
+     - 6
+     - 0.46 V
+   * - ff_hot
+     - 1.8%
+     - 1
+     - 0.86 V
+   * - sf_hot
+     - 3.8%
+     - 7
+     - 0.55 V
+   * - fs_cold
+     - 4.0%
+     - 7
+     - 0.54 V
+
+.. image:: vcs_against_k.png
+
+The model is weakest where the switches clip (K = 5 to 7 at the 1.08 V corners), because the pass level
+comes from a fixture whose dummies are held at VDD, while the real dummies fall as they give charge. Its
+reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift that the selected wordline
+gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
+the share bench, which includes the lift, reads +5 to +7 mV.
+
+The model also gives the bitline energy from vpre: 63.6 fJ for a charge-sharing read at K = 2 and 164 fJ for
+a full-swing read of four '0' bits at tt, against 65.1 fJ and 142.6 fJ from the energy bench. The full-swing
+figure of the model refills every '0' sense node from 0 V, while the transistors' '0' bitlines are still a
+little above 0 V when the next precharge starts.
+
+Sense amplifier offset and noise
+--------------------------------
+
+The offset bench searches each amplifier's trip point with 100 fixed-seed mismatch samples. CI runs it at
+tt. ``make sa-records`` runs it at every corner and writes model/records/sa_corners.csv with the noise
+estimate.
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient. benches/sa_noise.sp times the decision of a 10 mV input, then biases a held copy of
+the amplifier at its balance with the gates at the level that the decision copy reaches, and integrates the
+input-referred noise up to 1/(2·T), where T runs from the tail turning on until the outputs part by 10% of
+VDD. The deck selects the sparse solver, because .noise fails under KLU.
+
+.. list-table:: Sense amplifier, schematic, model/records/sa_corners.csv
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Samples
+     - Offset mean (mV)
+     - Offset sigma (mV)
+     - Noise estimate (uV rms)
+   * - tt
+     - 100
+     - -1.54
+     - 7.05
+     - 1750
+   * - ss_cold
+     - 100
+     - -1.00
+     - 4.93
+     - 1418
+   * - ff_hot
+     - 100
+     - -2.03
+     - 9.98
+     - 1751
+   * - sf_hot
+     - 100
+     - -1.38
+     - 7.53
+     - 2415
+   * - fs_cold
+     - 100
+     - -1.22
+     - 5.48
+     - 1112
+
+Every corner meets the 12 mV of the offset row. The CI run at tt gives its own sigma with the same seeds
+(table above). The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
+because the means are small against the margins.
+
+Read-fail probability
+---------------------
+
+model/read_fail.py takes the model's V_CS at each K and corner, the model's reference error, the offset
+sigma and noise of the amplifier record, and the '1' loss of the retain bench at ff_hot, where the cells
+leak most (none: the node rises 11 mV). Each amplifier's offset is fixed for a part and the noise is drawn
+again at every read, and the two add as Gaussians. A word of the code misreads where an amplifier's offset
+reaches the smallest '1' or '0' margin over every word that it reads. The record is
+model/records/read_fail.csv (``make records``).
+
+.. list-table:: Read-fail probability of code/rom.hex, model/records/read_fail.csv
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Sigma (mV)
+     - V_CS at K = 1 (V)
+     - Fail at K = 1
+     - Fail at K = 2
+     - Calibrated K
+   * - tt
+     - 7.27
+     - 0.199
+     - 2.9e-36
+     - 1.6e-101
+     - 2
+   * - ss_cold
+     - 5.13
+     - 0.177
+     - 4.3e-56
+     - below 1e-100
+     - 2
+   * - ff_hot
+     - 10.13
+     - 0.220
+     - 1.1e-23
+     - below 1e-50
+     - 2
+   * - sf_hot
+     - 7.91
+     - 0.180
+     - 1.5e-25
+     - below 1e-50
+     - 2
+   * - fs_cold
+     - 5.59
+     - 0.177
+     - 7.9e-48
+     - below 1e-100
+     - 2
+
+Even at K = 1 the smallest margin is about 10 sigma (ff_hot), so the probability falls far below any
+figure that a Gaussian tail can vouch for. The useful reading is the margin in sigma, and that every
+K from 1 up reads.
+
+.. image:: read_fail.png
+
+The search picks the first K at which the reserved rows read, then one step more. The model predicts that
+it picks K = 2 at every corner, the K that the read bench found at every corner in CI.
+
+Logic
+-----
+
+rom_cal is checked by a self-checking testbench around a model of the ROM (tests/logic/tb_rom_cal.sv, every
+first passing K from 1 to 8, late and unknown misreads) and by a reset test in Icarus that fails on any
+unknown output. ``make flow`` takes it through OpenROAD-flow-scripts on the ihp-sg13g2 platform, from
+synthesis to the routed and filled layout (flow/rom_cal_flow.py). Setup and hold are timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on cells and wires. The clock
+gate stays a latch and an AND in the RTL, so that Icarus needs no kit library, and synthesis maps that
+instance onto the kit's sg13g2_lgcp_1.
+
+.. list-table:: Port budgets of flow/rom_cal.sdc
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Port
+     - Budget
+     - Reason
+   * - addr, rst_n
+     - arrive by 1.5 ns
+     - registers in the controller
+   * - dout
+     - settles by 16 ns, holds until 9.5 ns of the next cycle
+     - evaluate at 9.5 ns plus the 6 ns access time
+   * - a, k
+     - settle by 3 ns
+     - latched or decoded while pchg is high, from 0.5 to 4.5 ns
+   * - cal_done, cal_fail
+     - settle by 10 ns
+     - half the cycle for the controller
+
+Layout
+------
+
+layout/rom_array.py draws the 16 x 26 array with klayout.db from the same code reader that writes the
+netlist. The program contact is the only shape that depends on the code, so every column has the same
+drain load. The generated netlist is the LVS reference, and every row of signoff/rom.toml simulates the
+extracted array (capacitance only). The periphery is not drawn.
+
+.. image:: rom_array.png
+
+Building the macro for your own code
+------------------------------------
+
+The macro is signed off with code/rom.hex, which holds the worst cases that the benches need. To build and
+sign off the macro for your own code, give its path in CODE::
+
+    make read CODE=path/to/boot.hex
+    make signoff CODE=path/to/boot.hex
+
+The file holds 64 lines of one hex digit, address 0 first, with words 56 to 59 at 0x5 and words 60 to 63
+at 0xA. CODE drives the array netlist, the layout, the co-simulation builds and the figures scripts. The
+read of every word holds only for the code that it was run with, so sign off your own.
+
+What was not run
+----------------
+
+- The periphery is not drawn, so its wires are estimated (0.2 fF/um on the lengths in the netlists).
+- The offset row is judged at tt in CI. The other corners come from ``make sa-records``.
+- Mismatch is run at tt alone, with 30 samples. The read-fail probability is the model's and has not been
+  checked against a mismatch run at other corners.
+- The amplifier noise is a small-signal estimate at the decision point, not a periodic noise analysis.
+- The crossing corners of ``make crossings`` stay outside CI (doc/design_review.rst).
+- The read energy stretch row is missed.
+
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Plot
+     - Script
+     - Made by
+   * - doc/vcs_against_k.png
+     - model/plots.py
+     - ``make records plots``
+   * - doc/read_fail.png
+     - model/plots.py
+     - ``make records plots``
+   * - doc/energy_by_block.png
+     - model/plots.py
+     - ``make plots``
+   * - doc/read_waveform.png
+     - model/plots.py
+     - ``make records plots``
+   * - doc/rom_array.png
+     - layout/rom_array_png.py
+     - ``make picture``
+
+Runs
+----
+
+The specification table is the CI run of ``.ci/run`` named here, on a clean clone with an empty HOME.
+The model, amplifier and energy records come from these runs at the revision that added the model, with
+the extracted array and schematic periphery:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Gives
+   * - ``.ci/run`` (CI_RUN)
+     - the specification table and the power
+   * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold``
+     - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
+   * - ``signoff sim signoff/rom.toml retain --corner ff_hot``
+     - the '1' loss in the read-fail record (kept_pct = 102.9)
+   * - ``make sa-records``
+     - model/records/sa_corners.csv
+   * - ``python3 model/read_fail.py`` on the three above
+     - model/records/read_fail.csv and doc/read_fail.png
+   * - ``signoff sim signoff/rom.toml energy --corner tt``
+     - the energy by block and doc/energy_by_block.png

@@ -28,69 +28,12 @@ four-input sense amplifier.
                                           └──────────────────────────────────┘
 ```
 
-## Results
+## Datasheet
 
-Every circuit figure below comes from the extracted array (the drawn 16 x 26 array, capacitance only) with
-the periphery as schematics. The rows were run with `signoff sim signoff/rom.toml BENCH --corner CORNER` on
-code/rom.hex in the session that built this revision, and the array rows with
-`signoff run signoff/rom_array.toml`. CI repeats every row at every corner with `signoff run`, and its report
-is the one that counts.
-
-| Row | Limit | Result | Corner | Run |
-|---|---|---|---|---|
-| Words misread after calibration | 0 | 0 at every corner | all five | read |
-| Start-up search fails | 0 | 0, cal_k = 2 at every corner | all five | read |
-| Access time, eval to output at 90% | 6 ns | 3.99 ns worst (3.34 ns at tt) | ss_cold | read |
-| Supply power at 50 MHz | 50 uW | 30.7 uW | tt | read |
-| V_CS against K/(M+1+K)·VDD | 12% | 2.8% worst (1.4% at tt) | ff_hot | share |
-| abs(V_REF - V_CS/2) | 25 mV | 7.3 mV worst (5.4 mV at tt) | ss_cold | share |
-| '1' bitline kept through a 10 ns evaluate, read path | 85% | 102.9% (the node rises 11 mV) | ff_hot | retain |
-| '1' bitline kept through a 10 ns evaluate, array alone | 85% | 96.8% | ff_hot | array (signoff/rom_array.toml) |
-| Sense amplifier offset sigma, untrimmed | 12 mV | 7.2 mV over 100 samples | tt | offset |
-| Reserved rows misread under mismatch | 0 | 0 in each of 30 samples, cal_k = 2 | tt | mismatch |
-| Read energy against a full-swing read (stretch) | 50% | 102.4%, bitline share alone 45.6% | tt | energy |
-| Wordline and column select faults, all rows and groups | 0 | 0 at every corner | all five | decode |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | none | logic |
-| rom_cal routed by the stock flow, DRC and antenna violations | 0 | 0 | none | flow |
-| rom_cal worst setup slack, 5% derate, 50 MHz | 0 ns | 0.84 ns (addr to a) | slow Liberty | flow |
-| rom_cal worst hold slack, 5% derate | 0 ns | 0.12 ns (cal_fail) | fast Liberty | flow |
-| rom_cal power after calibration (not a row) | none | 8.3 uW | typical Liberty | flow |
-| Array DRC errors, LVS | 0, match | 0, 416 devices and 43 ports match | none | drc, lvs (signoff/rom_array.toml) |
-
-The read energy row is a stretch row. At 16 rows the periphery (phase buffers, latches, decoders and four
-amplifiers) costs about the same in both reads, so the ratio stays near 100%. The technique pays in the
-hierarchical 64-row version. The bitline share alone is 45.6% against 28.8% from
-K·(VDD - V_CS)/((M+1)·VDD), because the units are not linear, so a full-swing unit takes less charge than the
-formula assumes.
-
-The drawn array is shown in doc/rom_array.png (written by layout/rom_array_png.py, `make picture`).
-
-Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, and the planted faults
-in the model and the logic.
-
-## Logic on the stock flow
-
-`make flow` takes rtl/rom_cal.sv through OpenROAD-flow-scripts on the ihp-sg13g2 platform, from synthesis
-to the routed and filled layout, in build/flow, and prints the figures of the flow bench. The figures come
-from standard cells and extracted wires, not from transistors. Setup and hold are timed at the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on cells and wires, and the worst
-of the two is printed. The power is taken at the typical Liberty corner (1.20 V, 25 C).
-
-The clock gate rom_cal_clock_gate stays a latch and an AND in the RTL, so that Icarus needs no kit library.
-Synthesis maps that instance onto the kit's integrated clock gate sg13g2_lgcp_1, and the bench fails if the
-routed netlist holds anything else. The port budgets in flow/rom_cal.sdc assume the read timing of the
-macro benches:
-
-| Port | Budget | Reason |
-|---|---|---|
-| addr, rst_n | arrive by 1.5 ns | registers in the controller |
-| dout | settles by 16 ns, holds until 9.5 ns of the next cycle | evaluate at 9.5 ns plus the 6 ns access time |
-| a, k | settle by 3 ns | latched or decoded while pchg is high, from 0.5 to 4.5 ns |
-| cal_done, cal_fail | settle by 10 ns | half the cycle for the controller |
-
-The power figure describes normal reads after calibration. The clock gate then holds the search registers
-still and cal_done passes addr to a. The controller is assumed to read a random word every cycle, so each
-addr and dout bit toggles in half the cycles. The load on each output is 10 fF.
+doc/datasheet.rst describes the macro: its blocks, pins and read cycle, the start-up search, the operating
+conditions, every row of the specification with its figure, corner and source, the power and the energy
+split by block, the Python model and the read-fail probability, and what was not run. The design review
+with its runs is doc/design_review.rst, and the failures met during design are in doc/failures.rst.
 
 ## Set-up and use
 
@@ -111,7 +54,9 @@ Two commands do everything on a fresh machine:
 `.ci/run` calls `make test`, then runs `signoff run` on signoff/rom_array.toml (the drawn array alone: DRC,
 LVS, extraction and its retention row) and on signoff/rom.toml (every row at every corner), prints the time
 of each, and prints `signoff/pending`. `make bench BENCH=share` runs any other bench at one corner, and
-`make crossings` runs the block benches at the crossing corners, which stay outside CI.
+`make crossings` runs the block benches at the crossing corners, `make sa-records` the amplifier offset
+and noise at every corner, and `make records plots` the model's read-fail record and the datasheet's plots.
+These stay outside CI.
 
 ## Your own ROM code
 
@@ -136,24 +81,26 @@ any other code. The read of every word holds only for the code it was run with, 
 
 `.ci/run` prints the time of each configuration and of the whole run, which must stay under 60 minutes
 on 8 cores. The table gives the CPU minutes of one `signoff sim` run of each bench, measured with
-/usr/bin/time while other runs shared the machine, and the runs that CI makes of it. The planted column fault
-reruns the decode bench at tt after the specification rows, and the planted layout fault reruns LVS alone.
+/usr/bin/time while other runs shared the machine, and the runs that CI makes of it. Each planted fault
+reruns only the row that must catch it: the column fault the decode bench, the dummy fault the model bench
+at every corner, the guard-step fault the logic bench, and the layout fault LVS alone.
 
 | Bench | CPU minutes a run | Measured at | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|
 | read | 14.5 | sf_hot and fs_cold | 5 corners | 73 |
 | mismatch | 7.3 a sample | tt, 30 samples 5 at a time | 30 samples at tt | 220 |
 | share | 6.0 to 7.0 | tt, ff_hot, sf_hot, fs_cold | 5 corners | 33 |
+| model | 2.5 | tt, ss_cold | 5 corners and the planted dummy fault | 25 |
 | energy | 7.4 | tt | 1 | 7 |
 | retain | 4.4 | ff_hot | 1 | 4 |
 | offset | 0.1 a sample | crossings, 20 samples | 100 samples at tt | 10 |
-| decode | 0.9 | crossings | 5 corners and the planted fault | 5 |
+| decode | 0.9 | crossings | 5 corners and the planted column fault | 5 |
 | array | 0.4 | ff_hot | 1 | 0.4 |
-| logic | under 0.1 | none | 1 | 0.1 |
+| logic | under 0.1 | none | 1 and the planted guard-step fault | 0.2 |
 | flow | 1.1 (55 s wall on 2 threads) | none | 1 | 1.1 |
-| units, read_below, retain_leak | 0.6, 14, 5 | tt, ff_hot and crossings | none | 0 |
+| units, read_below, retain_leak, sa_noise | 0.6, 14, 5, under 0.1 | tt, ff_hot and crossings | none | 0 |
 
-That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The crossing
+That is about 380 CPU minutes, or 48 minutes on 8 cores if the runs were packed perfectly. The crossing
 runs (`make crossings`) take about 70 CPU minutes and stay outside CI.
 
 ## Files
