@@ -423,10 +423,10 @@ reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift t
 gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
 the share bench, which includes the lift, reads +5 to +7 mV.
 
-The model also gives the bitline energy from vpre: 63.6 fJ for a charge-sharing read at K = 2 and 164 fJ for
-a full-swing read of four '0' bits at tt, against 65.1 fJ and 142.6 fJ from the energy bench. The full-swing
-figure of the model refills every '0' sense node from 0 V, while the transistors' '0' bitlines are still a
-little above 0 V when the next precharge starts.
+The model also gives the bitline energy from vpre, from the same charge curves: 63.6 fJ for a
+charge-sharing read at K = 2 (the K dummies refilled from V_D) and 131 fJ for a full-swing read of four '0'
+bits (four sense nodes refilled from 0 V) at tt, against 65.1 fJ and 142.6 fJ from the energy bench. The
+other blocks' energy is not modelled and comes from the energy bench alone.
 
 Sense amplifier offset and noise
 --------------------------------

@@ -148,8 +148,8 @@ Recorded runs
 -------------
 
 The runs below were made with ``signoff sim signoff/rom.toml BENCH --corner CORNER`` on the extracted array
-with schematic periphery, at the revision that doubled the amplifier inputs. They are kept here because they
-are longer than CI allows, because their benches carry no row, or because they use a second code.
+with schematic periphery, at the revision that doubled the amplifier inputs. Q1 and Q3 were run at the revision that added the model. They are kept here because
+they are longer than CI allows, because their benches carry no row, or because they use a second code.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +164,15 @@ are longer than CI allows, because their benches carry no row, or because they u
        isolation devices open, while a '0' sense node stays clamped by its cell, so the '0' amplifiers see
        the largest change. The step lands after the gates are isolated and is common to all four
        amplifiers, so it does not reach a decision in progress.
+   * - Q1
+     - ``model`` at tt, ss_cold, ff_hot, sf_hot and fs_cold, at the revision that added the model
+     - vcs_error_pct = 2.18, 5.31, 1.83, 3.81 and 4.00. At ss_cold the core clips at 0.427 V for K = 7, where
+       the ideal is 0.630 V, and the model gives 0.444 V.
+   * - Q3
+     - ``make sa-records``, 100 samples at each corner, with the 20 ps step cap of the offset deck
+     - offset sigma 7.05, 4.93, 9.98, 7.53 and 5.48 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, noise
+       estimate 1.1 to 2.4 mV rms. The first run lost sample 42 at ff_hot to the time step
+       (doc/failures.rst) and wrote no record.
    * - R2
      - ``read`` at every corner, all 64 words after calibration, one-hot and one-cold words included
      - word_errors = 0 at cal_k = 2, at every corner

@@ -55,7 +55,8 @@ Two commands do everything on a fresh machine:
 LVS, extraction and its retention row) and on signoff/rom.toml (every row at every corner), prints the time
 of each, and prints `signoff/pending`. `make bench BENCH=share` runs any other bench at one corner, and
 `make crossings` runs the block benches at the crossing corners, `make sa-records` the amplifier offset
-and noise at every corner, and `make records plots` the model's read-fail record and the datasheet's plots.
+and noise at every corner, and `make records plots` the model's read-fail record and the datasheet's plots (`make plots` installs
+matplotlib if it is missing).
 These stay outside CI.
 
 ## Your own ROM code
