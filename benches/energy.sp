@@ -6,9 +6,10 @@ ROM read energy by block: the word with the most zeros read normally, then in th
 .include energy_core.inc
 .param fs=1 fs_from=0.7u
 
-* Pivot on the larger entry. With the 0 V ammeters, KLU's default relative pivot tolerance (1e-3)
-* lost the operating point and took about 20 Newton iterations a time step against 4.
-.option pivrel=0.5
+* Pivot almost fully. With the 0 V ammeters and KLU's default pivrel of 1e-3, the operating point
+* failed and each time step took about 20 Newton iterations instead of 4. At 0.5 a run still took a
+* third more iterations than the deck without ammeters, and at 0.9 it takes the same.
+.option pivrel=0.9
 
 .control
 set wr_singlescale

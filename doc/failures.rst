@@ -148,3 +148,15 @@ At ff_hot, sample 42 of the offset bench stopped with "timestep too small" on th
 buffer, on its falling edge, in the fifth step of the trip-point search. That run of ``make sa-records``
 gave no record. The offset deck now caps the time step at 20 ps, and the same sample decides at 6.6 to
 7.4 mV.
+
+Supply ammeters and KLU pivoting
+--------------------------------
+
+The first energy bench with a 0 V ammeter in each block's supply lost its operating point at tt. Newton, gmin
+stepping, source stepping and the transient operating point all failed, and even one ammeter on the
+amplifiers did the same. With the operating point found by a transient with the supplies ramped, each time
+step took about 24 Newton iterations against 4, and a 30 ns run took 260 s against 19 s. The same deck with the
+Sparse solver ran normally, so the cause is KLU's pivot choice at the default relative tolerance of 1e-3.
+The energy deck now sets pivrel to 0.9. Its operating point converges as before, a full run takes 54,109
+Newton iterations against 53,587 without ammeters (71,407 at a pivrel of 0.5), and every figure that the
+bench printed before is unchanged to four digits.
