@@ -246,7 +246,7 @@ from standard cells with extracted wires.
      - share bench, extracted array
    * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
      - 12 mV
-     - 7.2 mV
+     - 7.05 mV
      - tt
      - offset bench, schematic
    * - A '1' kept through 10 ns of evaluate (one_retention)
@@ -476,8 +476,8 @@ VDD. The deck selects the sparse solver, because .noise fails under KLU.
      - 5.48
      - 1112
 
-Every corner meets the 12 mV of the offset row. The CI run at tt gives its own sigma with the same seeds
-(table above). The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
+Every corner meets the 12 mV of the offset row. The CI run at tt, with the same seeds, gives the same
+7.05 mV. The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
 because the means are small against the margins.
 
 Read-fail probability
@@ -634,7 +634,9 @@ Plots
 Runs
 ----
 
-The specification table is the CI run of ``.ci/run`` named here, on a clean clone with an empty HOME.
+The specification table is the CI run of ``.ci/run`` named here. The later commits
+changed documents and the energy deck's pivot tolerance, after which ``signoff sim signoff/rom.toml energy
+--corner tt`` printed the same figures to four digits.
 The model, amplifier and energy records come from these runs at the revision that added the model, with
 the extracted array and schematic periphery:
 
@@ -644,7 +646,7 @@ the extracted array and schematic periphery:
 
    * - Run
      - Gives
-   * - ``.ci/run`` (CI_RUN)
+   * - ``.ci/run`` on a clean clone of 2b98ae6 with an empty HOME: exit 0 in 50 minutes on 8 cores, SIGNOFF PASS for signoff/rom.toml and signoff/rom_array.toml
      - the specification table and the power
    * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold``
      - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
