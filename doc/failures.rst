@@ -160,3 +160,15 @@ Sparse solver ran normally, so the cause is KLU's pivot choice at the default re
 The energy deck now sets pivrel to 0.9. Its operating point converges as before, a full run takes 54,109
 Newton iterations against 53,587 without ammeters (71,407 at a pivrel of 0.5), and every figure that the
 bench printed before is unchanged to four digits.
+
+Eval pin above the supply in the waveform plot
+----------------------------------------------
+
+doc/read_waveform.png at ss_cold showed eval at about 1.21 V, 0.13 V above the 1.08 V supply, just before it
+fell, and 0.08 V below ground just before it rose. The cause is the bench's own driver. A scratch deck at
+ss_cold drove the minimum input inverter of the eval pin (0.4/0.8 um) from a kit sg13g2_buf_2 with no other
+load. Its output reached 1.229 V and -0.139 V with 50 ps input edges, and 1.193 V and -0.103 V with 300 ps
+edges. The inner stage of the buffer swings the gates of its output devices before they switch, and the
+gate-drain capacitance carries that step onto the lightly loaded output. pchg's edge plays no part, since
+the scratch deck had no pchg. The macro's pins see the same kick from any standard-cell driver, and 1.23 V
+is inside the 1.32 V that the devices take, so the bench and the plot are left as they are.

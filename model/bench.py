@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import rom_model as rm  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from rom_array import CodeError, energy_word, read_code  # noqa: E402
+
 RAMP_NS, HOLD_NS = 20.0, 5.0
 FORCED = ["sn0", "vh", "vl", "dbl0"]
 SWITCH_LEVELS = 13
@@ -22,6 +25,10 @@ PERIOD_NS = 20.0
 WARM_CYCLES, CYCLES_PER_K = 1, 2
 WORD = 56
 WORDS = (56, 60)
+BLOCKS = ["amplifiers", "phases", "dummies", "wordline", "column"]
+ENERGY_K = 2
+NORMAL_READS, FULL_SWING_READS = 3, 3
+PERIPHERY_WAVES = ["pchg", "fs_test", "i(vpre)", *(f"i(v.xcore.v{block})" for block in BLOCKS)]
 CORE_WAVES = ["pchg", "eval", "sae", *(f"xcore.sn{i}" for i in range(4)), "xcore.vh", "xcore.vl",
               *(f"dout{i}" for i in range(4))]
 SPICEINIT = """set num_threads=1
@@ -264,6 +271,36 @@ wrdata core.data {' '.join(CORE_WAVES)}
 """, ks
 
 
+def periphery_deck(header, netlist, word):
+    """rom_core with an ammeter on each block, reading one word at K = 2: charge-sharing reads, then full-swing reads."""
+    tied = [(f"a{i}", b) for i, b in enumerate(bits(word, 6))] + [(f"k{i}", b) for i, b in enumerate(bits(ENERGY_K, 3))]
+    ties = "\n".join(f"Xt_{name} {name} vdd_bench 0 {'sg13g2_tiehi' if level else 'sg13g2_tielo'}" for name, level in tied)
+    end = (NORMAL_READS + FULL_SWING_READS) * PERIOD_NS + 1.0
+    return f"""ROM periphery: charge from VDD by block
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/rom_tb.inc
+.include {ROOT}/benches/energy_core.inc
+.param fs=1 fs_from={NORMAL_READS * PERIOD_NS + 0.2}n
+
+* Pivot as the energy deck does, since the 0 V ammeters stall KLU's default pivoting
+.option pivrel=0.9
+
+* No start-up search: K and the word are tied
+Vcal_done cal_done 0 0
+{ties}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(PERIPHERY_WAVES)}
+tran 0.2n {end:.4g}n
+wrdata periphery.data {' '.join(PERIPHERY_WAVES)}
+.endc
+.end
+"""
+
+
 # Runs
 
 def run(deck_text, name, folder):
@@ -385,6 +422,42 @@ def core_levels(waves, vdd, ks):
     return levels
 
 
+def read_windows(waves, vdd):
+    """Each read from one pchg rising edge to the next, with its mode from fs_test at its start."""
+    time, pchg = waves["time"], waves["pchg"]
+    above = pchg > vdd / 2
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    starts = time[index] + (vdd / 2 - pchg[index]) / (pchg[index + 1] - pchg[index]) * (time[index + 1] - time[index])
+    windows = []
+    for start, end in zip(starts[:-1], starts[1:]):
+        full = float(np.interp(start, time, waves["fs_test"])) > vdd / 2
+        windows.append((start, end, full))
+    return windows
+
+
+def block_charges(waves, vdd):
+    """Charge from VDD by block in the last charge-sharing read and the last full-swing read, each
+    after at least one read of its own mode."""
+    if "time" not in waves or len(waves["time"]) < 2:
+        raise BenchError("periphery run: no time points")
+    windows = read_windows(waves, vdd)
+    chosen = {}
+    for full in (False, True):
+        runs = [window for window in windows if window[2] == full]
+        if len(runs) < 2:
+            raise BenchError(f"periphery run: {len(runs)} {'full-swing' if full else 'charge-sharing'} reads, 2 needed")
+        chosen[full] = runs[-1]
+    charges = {}
+    for full, (start, end, _) in chosen.items():
+        time = waves["time"]
+        inside = (time > start) & (time < end)
+        grid = np.concatenate(([start], time[inside], [end]))
+        for block in BLOCKS:
+            current = -np.interp(grid, time, waves[f"i(v.xcore.v{block})"])
+            charges[block, full] = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid)))
+    return charges
+
+
 def main():
     env = environment()
     vdd, folder = float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"])
@@ -422,13 +495,25 @@ def main():
     for k in rm.K_RANGE:
         print(f"model: K {k}  model {model[k]:.4f} V  transistors {measured[k]:.4f} V  ideal {rm.ideal_vcs(k, vdd):.4f} V"
               f"  error {errors[k]:.2f}%")
-    shared, full = rm.bitline_energy(2, vdd, sense, reference, dummy, passing[2], switch)
+    # Periphery, as switched capacitance by block
+    words = read_code(ROOT / "build" / "code.hex")
+    word = energy_word(words)
+    run(periphery_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], word), "periphery", folder)
+    drawn = block_charges(load(folder / "periphery.data", PERIPHERY_WAVES), vdd)
+    switched = {mode: {block: drawn[block, full] / vdd for block in BLOCKS} for mode, full in (("cs", False), ("fs", True))}
+
+    zeros = 4 - bin(words[word]).count("1")
+    shared, full = rm.bitline_energy(ENERGY_K, vdd, sense, reference, dummy, passing[ENERGY_K], switch, zeros=zeros)
+    energy = rm.read_energy(vdd, switched["cs"], shared)
+    energy_fs = rm.read_energy(vdd, switched["fs"], full)
     reference_error = rm.vref(model[2], reference, low_reference) - model[2] / 2
     record = {
         "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "pass_level_v": passing,
         "curves": {node: {"volts": curve.volts.tolist(), "coulombs": curve.coulombs.tolist()} for node, curve in curves.items()},
         "switch": {"volts": levels, "coulombs": charges.tolist()},
         "model_vcs_v": model, "core_vcs_v": measured, "error_pct": errors,
+        "energy_word": word, "switched_ff": {mode: {b: c * 1e15 for b, c in caps.items()} for mode, caps in switched.items()},
+        "energy_fj": energy * 1e15, "energy_fs_fj": energy_fs * 1e15,
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
@@ -440,11 +525,16 @@ def main():
     print(f"vref_error_mv = {reference_error * 1e3:.2f}")
     print(f"bitline_fj = {shared * 1e15:.1f}")
     print(f"bitline_fs_fj = {full * 1e15:.1f}")
+    for block in BLOCKS:
+        print(f"model: {block} switches {switched['cs'][block] * 1e15:.1f} fF in a charge-sharing read, "
+              f"{switched['fs'][block] * 1e15:.1f} fF in a full-swing read")
+    print(f"energy_fj = {energy * 1e15:.1f}")
+    print(f"energy_fs_fj = {energy_fs * 1e15:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, rm.ModelError) as error:
+    except (BenchError, CodeError, rm.ModelError) as error:
         print(f"model: {error}")
         sys.exit(1)

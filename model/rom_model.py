@@ -115,6 +115,14 @@ def bitline_energy(k, vdd, sense, reference, dummy, pass_level=None, switch=None
     return shared, full
 
 
+def read_energy(vdd, switched, bitline):
+    """Energy of one read: every block's switched capacitance charged from 0 V to VDD, and the
+    bitline energy from vpre."""
+    if any(farads < 0 for farads in switched.values()):
+        raise ModelError("a block's switched capacitance is negative")
+    return sum(switched.values()) * vdd ** 2 + bitline
+
+
 # Read-fail probability
 
 def normal_tail(x):

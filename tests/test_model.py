@@ -91,6 +91,14 @@ def test_bitline_energy():
     assert one_zero == pytest.approx(VDD * C * VDD, rel=1e-5)
 
 
+def test_read_energy_adds_switched_capacitance_and_bitlines():
+    switched = {"amplifiers": 100e-15, "phases": 50e-15}
+    assert rm.read_energy(VDD, switched, 60e-15) == pytest.approx(150e-15 * VDD ** 2 + 60e-15)
+    assert rm.read_energy(2 * VDD, switched, 0.0) == pytest.approx(4 * rm.read_energy(VDD, switched, 0.0))
+    with pytest.raises(rm.ModelError):
+        rm.read_energy(VDD, {"phases": -1e-15}, 0.0)
+
+
 # Read-fail probability
 
 ONES = [0xF] * 64
@@ -190,6 +198,41 @@ def test_core_levels_by_k():
         assert levels[k] == pytest.approx(0.05 * k + 0.001 * last[k], abs=1e-9)
     with pytest.raises(bench.BenchError):
         bench.core_levels(waves, VDD, ks[:-1])
+
+
+def periphery_waves(reads=6, full_from=3, charge=None):
+    """pchg pulses from 0.5 ns each 20 ns, fs_test high from read full_from on, and each block drawing
+    a known charge from VDD in each read as a square pulse inside the read."""
+    charge = charge or {block: (index + 1) * 10e-15 for index, block in enumerate(bench.BLOCKS)}
+    time = np.linspace(0, (reads * 20 + 1) * 1e-9, reads * 2000 + 101)
+    phase = (time * 1e9) % 20
+    waves = {"time": time, "pchg": np.where((phase > 0.5) & (phase < 4.5), VDD, 0.0),
+             "fs_test": np.where(time * 1e9 > full_from * 20 + 0.2, VDD, 0.0)}
+    full = time * 1e9 > full_from * 20 + 0.5
+    for block, coulombs in charge.items():
+        # Draw 1 ns of current at 10 ns into each read; a full-swing read draws twice the charge
+        pulse = (phase > 10) & (phase < 11)
+        waves[f"i(v.xcore.v{block})"] = -np.where(pulse, coulombs / 1e-9, 0.0) * np.where(full, 2.0, 1.0)
+    return waves, charge
+
+
+def test_block_charges_known_answer():
+    waves, charge = periphery_waves()
+    charges = bench.block_charges(waves, VDD)
+    for block, coulombs in charge.items():
+        assert charges[block, False] == pytest.approx(coulombs, rel=0.01)
+        assert charges[block, True] == pytest.approx(2 * coulombs, rel=0.01)
+
+
+def test_block_charges_sign_and_missing_reads():
+    waves, charge = periphery_waves()
+    for block in bench.BLOCKS:
+        waves[f"i(v.xcore.v{block})"] = -waves[f"i(v.xcore.v{block})"]
+    assert bench.block_charges(waves, VDD)["phases", False] == pytest.approx(-charge["phases"], rel=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.block_charges(periphery_waves(full_from=5)[0], VDD)
+    with pytest.raises(bench.BenchError):
+        bench.block_charges({"time": np.array([0.0])}, VDD)
 
 
 def test_load_rejects_missing_and_garbled_files(tmp_path):
