@@ -48,7 +48,7 @@ Block diagram
        so every bitline carries the same drain load whatever the code. Written and drawn from the code.
    * - rom_wldrv
      - spice/rom_wldrv.spice
-     - address latches for a[5:2], predecode and 16 NAND3 wordline drivers gated by eval
+     - address latches for a[5:2], predecode and 16 wordline drivers whose row gates share one eval footer
    * - rom_colmux
      - spice/rom_colmux.spice
      - address latches for a[1:0] and the 4:1 NMOS column mux onto the sense nodes sn[3:0]

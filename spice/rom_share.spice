@@ -9,30 +9,32 @@ Xpchg_in_n pchg_n pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09
 Xpchg_in_p pchg_n pchg VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum input load on the bench buffer
 Xcs_in_n cs_n cs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum input load
 Xcs_in_p cs_n cs VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum input load
-Xeval_in_n eval_n eval VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ first stage of the access path, sized to drive 2 um of PMOS
-Xeval_in_p eval_n eval VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ first stage of the access path
+Xeval_in_n eval_n eval VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum input load, drives 1.8 um of gate
+Xeval_in_p eval_n eval VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum input load
 Xsae_in_n sae_n sae VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum input load
 Xsae_in_p sae_n sae VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum input load
 Xfs_in_n fs_n fs_test VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static test input, minimum
 Xfs_in_p fs_n fs_test VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static test input, minimum
+Xfs_t_n fs_t fs_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xfs_t_p fs_t fs_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
 
 * Latch clock for the six address latches
-Xp_pchg_n p_pchg pchg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ six latch clocks and 8 fF of wire in about 0.1 ns
-Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twice the NMOS for equal edges
+Xp_pchg_n p_pchg pchg_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 15 fF; the address is steady long before the latches close, so the edge is not critical
+Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
 Cw_p_pchg p_pchg VSS 8f $ 40 um at 0.2 fF/um
 
-* Dummy precharge, eight 0.3 um PMOS gates
-Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ eight 0.3 um gates, 4 ns to settle
+* Dummy precharge
+Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ seven joined dummies' precharge gates and eight pass junctions, 0.4 ns edges at ss_cold
 Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
 Cw_p_pchgb p_pchgb VSS 3f $ 15 um at 0.2 fF/um
 
 * Discharge gate: pchg and not fs_test, 22 NMOS gates
-Xdis_n1 dis_n pchg dis_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ stack of two, 0.5 um keeps the edge under 0.2 ns
-Xdis_n2 dis_m fs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ stack of two
-Xdis_p1 dis_n pchg VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ parallel pull-up
-Xdis_p2 dis_n fs_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ parallel pull-up
-Xdis_drv_n dis dis_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 22 gates of 0.3 um and 8 fF of wire
-Xdis_drv_p dis dis_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twice the NMOS for equal edges
+* Drive dis with one NOR stage from pchg_n and put the static fs_t device at the supply end, so that its
+* inner node stays at VDD and only the pchg_n pair switches in a read.
+Xdis_pf dis_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
+Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 22 gates of 0.3 um and 8 fF of wire, 0.35 ns edge at ss_cold
+Xdis_n dis pchg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ ends the discharge within 0.2 ns of pchg
+Xdis_nf dis fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds dis low in the full-swing test, minimum
 Cw_dis dis VSS 8f $ 40 um at 0.2 fF/um
 
 * Full-swing precharge gate: pchg and fs_test, active low
@@ -42,23 +44,21 @@ Xpre_p1 pre_n pchg VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd
 Xpre_p2 pre_n fs_test VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
 Cw_pre_n pre_n VSS 4f $ 20 um at 0.2 fF/um
 
-* Share gate: cs and not fs_test, five switches here and seven gates in rom_dummy
-Xcsg_n1 csg_n cs csg_m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ stack of two, 0.5 um keeps the edge under 0.2 ns
-Xcsg_n2 csg_m fs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ stack of two
-Xcsg_p1 csg_n cs VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ parallel pull-up
-Xcsg_p2 csg_n fs_n VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ parallel pull-up
-Xp_cs_n p_cs csg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ five 0.6 um switches, seven NOR inputs and 8 fF of wire
-Xp_cs_p p_cs csg_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twice the NMOS for equal edges
+* Share gate: cs and not fs_test, as a NOR of cs_n and fs_t like the discharge gate
+Xcsg_pf csg_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
+Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twelve 0.6 um switches at K = 7, eight pass junctions and 8 fF of wire, 0.45 ns edge at ss_cold
+Xp_cs_n p_cs cs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same falling edge as before, which sets the switches' injection into V_CS
+Xcsg_nf p_cs fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds p_cs low in the full-swing test, minimum
 Cw_p_cs p_cs VSS 8f $ 40 um at 0.2 fF/um
 
-* Eval line: 16 NAND3 inputs in rom_wldrv and the join switch; it starts the access path
-Xp_eval_n p_eval eval_n VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 16 NAND3 inputs and the join switch, on the access path
-Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ twice the NMOS for equal edges
+* Eval line to the wordline footer, the row pull-ups and the join switch
+Xp_eval_n p_eval eval_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 7.4 um of gate and 6 fF of wire, on the access path
+Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twice the NMOS for equal edges
 Cw_p_eval p_eval VSS 6f $ 30 um at 0.2 fF/um
 
 * Sense enable for four amplifiers
-Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ four amplifiers' first inverters and 6 fF of wire
-Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u $ twice the NMOS for equal edges
+Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ about 1 um of gate in rom_sa and 6 fF of wire
+Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ twice the NMOS for equal edges
 Cw_p_sae p_sae VSS 6f $ 30 um at 0.2 fF/um
 
 * Bitline discharge, minimum leakage on a held '1'

@@ -56,7 +56,7 @@ Xn_pa0na pa0n a2b pa0n_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p 
 Xn_pa0nb pa0n_x a3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ stack of two, minimum: ample time before eval
 Xp_pa0na pa0n a2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
 Xp_pa0nb pa0n a3b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
-Xn_pa0 pa0 pa0n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ drives four NAND3 inputs and 25 um of wire
+Xn_pa0 pa0 pa0n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ drives four row devices and 25 um of wire
 Xp_pa0 pa0 pa0n VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ small, rises during pchg
 Xn_pa1na pa1n a2t pa1n_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 Xn_pa1nb pa1n_x a3b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
@@ -113,149 +113,126 @@ Cw_pb1 pb1 VSS 5f
 Cw_pb2 pb2 VSS 5f
 Cw_pb3 pb3 VSS 5f
 
-* Gate each row with eval
-Xn_g0e g0 eval g0_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ eval nearest the output, stack of three
-Xn_g0a g0_x pa0 g0_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ stack of three
-Xn_g0b g0_y pb0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ stack of three
-Xp_g0e g0 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ ends the wordline quickly after eval
-Xp_g0a g0 pa0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
-Xp_g0b g0 pb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
-Xp_wl0 wl0 g0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ lifts about 30 fF of wordline within the eval budget
-Xn_wl0 wl0 g0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ ends the wordline within 0.5 ns of eval, holds it low
+* Eval footer and group devices, shared by the rows
+* Only one pa line and one pb line are high while eval is high, so the shared nodes join no two rows.
+Xn_gfoot g_foot eval VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ one footer for all rows keeps eval off sixteen NMOS gates, 1 um for the access path
+Xp_gfoot g_foot eval VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ lifts the stack of the row that was selected, which helps its own pull-up past the driver threshold
+Xn_grp0 g_grp0 pb0 g_foot VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ one device a group, in series with the row device and the footer
+Xn_grp1 g_grp1 pb1 g_foot VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xn_grp2 g_grp2 pb2 g_foot VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+Xn_grp3 g_grp3 pb3 g_foot VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
 
-Xn_g1e g1 eval g1_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g1a g1_x pa1 g1_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g1b g1_y pb0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g1e g1 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g1a g1 pa1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g1b g1 pb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl1 wl1 g1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl1 wl1 g1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* Gate each row with its predecode lines
+Xn_g0a g0 pa0 g_grp0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ row device, top of the stack of three
+Xp_g0e g0 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ with the footer pull-up, ends the wordline within 0.35 ns of eval at ss_cold
+Xp_g0a g0 pa0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum: holds an idle row's gate high while eval is high
+Xp_g0b g0 pb0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum
+Xp_wl0 wl0 g0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ lifts about 30 fF of wordline within the eval budget
+Xn_wl0 wl0 g0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u $ wider than half the PMOS, so that the driver switches early as the gate rises
 
-Xn_g2e g2 eval g2_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g2a g2_x pa2 g2_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g2b g2_y pb0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g2e g2 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g2a g2 pa2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g2b g2 pb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl2 wl2 g2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl2 wl2 g2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g1a g1 pa1 g_grp0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g1e g1 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g1a g1 pa1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g1b g1 pb0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl1 wl1 g1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl1 wl1 g1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g3e g3 eval g3_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g3a g3_x pa3 g3_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g3b g3_y pb0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g3e g3 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g3a g3 pa3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g3b g3 pb0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl3 wl3 g3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl3 wl3 g3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g2a g2 pa2 g_grp0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g2e g2 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g2a g2 pa2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g2b g2 pb0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl2 wl2 g2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl2 wl2 g2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g4e g4 eval g4_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g4a g4_x pa0 g4_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g4b g4_y pb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g4e g4 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g4a g4 pa0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g4b g4 pb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl4 wl4 g4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl4 wl4 g4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g3a g3 pa3 g_grp0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g3e g3 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g3a g3 pa3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g3b g3 pb0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl3 wl3 g3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl3 wl3 g3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g5e g5 eval g5_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g5a g5_x pa1 g5_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g5b g5_y pb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g5e g5 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g5a g5 pa1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g5b g5 pb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl5 wl5 g5 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl5 wl5 g5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g4a g4 pa0 g_grp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g4e g4 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g4a g4 pa0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g4b g4 pb1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl4 wl4 g4 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl4 wl4 g4 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g6e g6 eval g6_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g6a g6_x pa2 g6_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g6b g6_y pb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g6e g6 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g6a g6 pa2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g6b g6 pb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl6 wl6 g6 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl6 wl6 g6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g5a g5 pa1 g_grp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g5e g5 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g5a g5 pa1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g5b g5 pb1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl5 wl5 g5 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl5 wl5 g5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g7e g7 eval g7_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g7a g7_x pa3 g7_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g7b g7_y pb1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g7e g7 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g7a g7 pa3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g7b g7 pb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl7 wl7 g7 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl7 wl7 g7 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g6a g6 pa2 g_grp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g6e g6 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g6a g6 pa2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g6b g6 pb1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl6 wl6 g6 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl6 wl6 g6 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g8e g8 eval g8_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g8a g8_x pa0 g8_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g8b g8_y pb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g8e g8 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g8a g8 pa0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g8b g8 pb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl8 wl8 g8 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl8 wl8 g8 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g7a g7 pa3 g_grp1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g7e g7 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g7a g7 pa3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g7b g7 pb1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl7 wl7 g7 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl7 wl7 g7 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g9e g9 eval g9_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g9a g9_x pa1 g9_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g9b g9_y pb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g9e g9 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g9a g9 pa1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g9b g9 pb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl9 wl9 g9 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl9 wl9 g9 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g8a g8 pa0 g_grp2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g8e g8 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g8a g8 pa0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g8b g8 pb2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl8 wl8 g8 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl8 wl8 g8 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g10e g10 eval g10_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g10a g10_x pa2 g10_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g10b g10_y pb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g10e g10 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g10a g10 pa2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g10b g10 pb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl10 wl10 g10 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl10 wl10 g10 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g9a g9 pa1 g_grp2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g9e g9 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g9a g9 pa1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g9b g9 pb2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl9 wl9 g9 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl9 wl9 g9 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g11e g11 eval g11_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g11a g11_x pa3 g11_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g11b g11_y pb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g11e g11 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g11a g11 pa3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g11b g11 pb2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl11 wl11 g11 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl11 wl11 g11 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g10a g10 pa2 g_grp2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g10e g10 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g10a g10 pa2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g10b g10 pb2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl10 wl10 g10 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl10 wl10 g10 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g12e g12 eval g12_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g12a g12_x pa0 g12_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g12b g12_y pb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g12e g12 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g12a g12 pa0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g12b g12 pb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl12 wl12 g12 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl12 wl12 g12 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g11a g11 pa3 g_grp2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g11e g11 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g11a g11 pa3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g11b g11 pb2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl11 wl11 g11 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl11 wl11 g11 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g13e g13 eval g13_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g13a g13_x pa1 g13_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g13b g13_y pb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g13e g13 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g13a g13 pa1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g13b g13 pb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl13 wl13 g13 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl13 wl13 g13 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g12a g12 pa0 g_grp3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g12e g12 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g12a g12 pa0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g12b g12 pb3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl12 wl12 g12 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl12 wl12 g12 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g14e g14 eval g14_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g14a g14_x pa2 g14_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g14b g14_y pb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g14e g14 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g14a g14 pa2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g14b g14 pb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl14 wl14 g14 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl14 wl14 g14 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g13a g13 pa1 g_grp3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g13e g13 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g13a g13 pa1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g13b g13 pb3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl13 wl13 g13 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl13 wl13 g13 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
-Xn_g15e g15 eval g15_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g15a g15_x pa3 g15_y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xn_g15b g15_y pb3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g15e g15 eval VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-Xp_g15a g15 pa3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_g15b g15 pb3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-Xp_wl15 wl15 g15 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-Xn_wl15 wl15 g15 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+Xn_g14a g14 pa2 g_grp3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g14e g14 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g14a g14 pa2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g14b g14 pb3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl14 wl14 g14 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl14 wl14 g14 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
+
+Xn_g15a g15 pa3 g_grp3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
+Xp_g15e g15 eval VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+Xp_g15a g15 pa3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_g15b g15 pb3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
+Xp_wl15 wl15 g15 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u
+Xn_wl15 wl15 g15 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
 
 .ends rom_wldrv
