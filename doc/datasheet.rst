@@ -58,7 +58,8 @@ Block diagram
        and their join switch
    * - rom_dummy
      - spice/rom_dummy.spice
-     - the thermometer decode of k and eight dummy units with copies of every load of a data unit
+     - the thermometer decode of k in both polarities, transmission gates that pass p_cs and p_pchgb to
+       the joined dummies alone, and eight dummy units with copies of every load of a data unit
    * - rom_sa
      - spice/rom_sa.spice
      - four-input PMOS latch amplifier with input isolation and an SR output latch, one a bit
@@ -143,7 +144,8 @@ A read takes one 20 ns cycle. The bench sources give every phase 50 ps edges thr
      - Action
    * - pchg, 0.5 to 4.5 ns
      - The address latches are transparent. The data units, C_H and C_L are discharged to 0 V, and the
-       dummies and their amplifier-input copies are precharged to vpre.
+       joined dummies and their amplifier-input copies are refilled from vpre. A dummy that is not joined
+       keeps its precharge on and its share switch off, so it sits at vpre and switches nothing.
    * - cs, 5.5 to 8.5 ns
      - The four sense nodes, C_H and the K enabled dummies share charge on the bus, which gives V_CS.
    * - eval, from 9.5 ns
@@ -360,6 +362,8 @@ corner that it predicts:
 
 1. The blocks placed as in rom_core, with the phases idle and one node at a time forced through a slow ramp
    from 0 V to VDD and back (a sense node, C_H, C_L), or from a precharge at VDD down and back up (a dummy).
+   K is held at 1 here, because a dummy that is not joined keeps its precharge on and would hold the
+   forced node at vpre.
    The charge against voltage of each follows from the ramp currents. The units are not linear. Above
    VDD - Vtn, the mux device cuts the bitline off and the isolation devices cut off the amplifier gates, so
    a sense node takes 31.6 fF per volt up to about 0.6 V and far less above it (tt).

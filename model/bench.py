@@ -111,7 +111,9 @@ def units_deck(header, netlist, vdd):
     for start in pulses:
         precharge += [(start, 0), (start + 0.05, "{vdd}"), (start + 4.0, "{vdd}"), (start + 4.05, 0)]
     forced = "\n".join(f"V{node} {node} 0 {pwl(wave)}" for node, wave in waves.items())
-    tied = [(f"a{i}", b) for i, b in enumerate(bits(WORD, 6))] + [(f"k{i}", 0) for i in range(3)] + [("fs_test", 0)]
+    # Join dummy 0 alone (K = 1) so that its precharge follows the pulses. An unjoined dummy's
+    # precharge stays on, which would hold the forced node at vpre.
+    tied = [(f"a{i}", b) for i, b in enumerate(bits(WORD, 6))] + [(f"k{i}", int(i == 0)) for i in range(3)] + [("fs_test", 0)]
     ties = "\n".join(f"Xt_{name} {name} vdd_bench 0 {'sg13g2_tiehi' if level else 'sg13g2_tielo'}" for name, level in tied)
     return f"""ROM units: charge against voltage, share switches off
 .include {header}

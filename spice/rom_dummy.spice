@@ -45,30 +45,63 @@ Xe6_n1 en6_n k2 e6_m1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p 
 Xe6_n2 e6_m1 k1 e6_m2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 Xe6_n3 e6_m2 k0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u
 
-* Local share gate inversion
-Xcs_n cs_n p_cs VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ seven NOR inputs, minimum
-Xcs_p cs_n p_cs VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS
+* Invert for the active-high enables
+Xen0_p en0 en0_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen0_n en0 en0_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen1_p en1 en1_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen1_n en1 en1_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen2_p en2 en2_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen2_n en2 en2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen3_p en3 en3_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen3_n en3 en3_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen4_p en4 en4_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen4_n en4 en4_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen5_p en5 en5_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen5_n en5 en5_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+Xen6_p en6 en6_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
+Xen6_n en6 en6_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static, minimum
+
+* Gate the phases: only the joined dummies see p_cs and p_pchgb, and the others sit at vpre with
+* nothing switching. A dummy that K joins for the first time during the search is already full,
+* because its precharge stayed on while it was unjoined.
+Xs0 p_cs p_pchgb en0 en0_n gate0 pchgb0 VDD VSS rom_dummy_enable
+Xs1 p_cs p_pchgb en4 en4_n gate1 pchgb1 VDD VSS rom_dummy_enable
+Xs2 p_cs p_pchgb en1 en1_n gate2 pchgb2 VDD VSS rom_dummy_enable
+Xs3 p_cs p_pchgb en5 en5_n gate3 pchgb3 VDD VSS rom_dummy_enable
+Xs4 p_cs p_pchgb en2 en2_n gate4 pchgb4 VDD VSS rom_dummy_enable
+Xs5 p_cs p_pchgb en6 en6_n gate5 pchgb5 VDD VSS rom_dummy_enable
+Xs6 p_cs p_pchgb en3 en3_n gate6 pchgb6 VDD VSS rom_dummy_enable
 
 * Dummies in physical order; join order 0, 4, 1, 5, 2, 6, 3 keeps joined ones apart up to K = 4
-Xd0 dbl0 cs_n en0_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd1 dbl1 cs_n en4_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd2 dbl2 cs_n en1_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd3 dbl3 cs_n en5_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd4 dbl4 cs_n en2_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd5 dbl5 cs_n en6_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-Xd6 dbl6 cs_n en3_n p_pchgb bus vpre VDD VSS rom_dummy_unit
-* Edge dummy, never joined
-Xd7 dbl7 cs_n VDD p_pchgb bus vpre VDD VSS rom_dummy_unit
+Xd0 dbl0 gate0 pchgb0 bus vpre VDD VSS rom_dummy_unit
+Xd1 dbl1 gate1 pchgb1 bus vpre VDD VSS rom_dummy_unit
+Xd2 dbl2 gate2 pchgb2 bus vpre VDD VSS rom_dummy_unit
+Xd3 dbl3 gate3 pchgb3 bus vpre VDD VSS rom_dummy_unit
+Xd4 dbl4 gate4 pchgb4 bus vpre VDD VSS rom_dummy_unit
+Xd5 dbl5 gate5 pchgb5 bus vpre VDD VSS rom_dummy_unit
+Xd6 dbl6 gate6 pchgb6 bus vpre VDD VSS rom_dummy_unit
+
+* Edge dummy, never joined: switch off, precharge on
+Xd7 dbl7 VSS VSS bus vpre VDD VSS rom_dummy_unit
 .ends rom_dummy
 
-* One dummy: precharge, share switch and a copy of every load that a data unit has
-.subckt rom_dummy_unit node cs_n en_n pchgb bus vpre VDD VSS
+* Pass p_cs and p_pchgb to one dummy while it is joined, else hold its switch off and its precharge on
+.subckt rom_dummy_enable p_cs p_pchgb en en_n gate pchgb VDD VSS
 
-* Share gate: cs and enabled, as a NOR of the active-low pair
-Xg_p1 g_m cs_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ series pull-up, 0.6 um for a 0.2 ns edge on the switch gate
-Xg_p2 gate en_n g_m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ series pull-up
-Xg_n1 gate cs_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum pull-down
-Xg_n2 gate en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum pull-down
+* Pass the share switch gate. It follows p_cs through the pair, as the data units' switches
+* follow p_cs directly, so its edge and injection stay those of a sense node's switch.
+Xcs_n gate en p_cs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um pair, small beside the 0.6 um switch gate it drives
+Xcs_p gate en_n p_cs VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ same as the NMOS, passes the top of the edge
+Xcs_off gate en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static hold, minimum
+
+* Pass the precharge gates
+Xpre_n pchgb en p_pchgb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.9 um of precharge gates, well inside the pchg window
+Xpre_p pchgb en_n p_pchgb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ same as the NMOS, passes the top of the edge
+Xpre_on pchgb en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static hold, minimum
+.ends rom_dummy_enable
+
+* One dummy: precharge, share switch and a copy of every load that a data unit has
+.subckt rom_dummy_unit node gate pchgb bus vpre VDD VSS
 
 * Precharge from vpre, in place of a data bitline's 0.3 um discharge device
 Xpre node pchgb vpre VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um fills the dummy in the 4 ns pchg window
