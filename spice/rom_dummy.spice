@@ -90,13 +90,13 @@ Xd7 dbl7 VSS VSS bus vpre VDD VSS rom_dummy_unit
 
 * Pass the share switch gate. It follows p_cs through the pair, as the data units' switches
 * follow p_cs directly, so its edge and injection stay those of a sense node's switch.
-Xcs_n gate en p_cs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um pair, small beside the 0.6 um switch gate it drives
-Xcs_p gate en_n p_cs VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ same as the NMOS, passes the top of the edge
+Xcs_n gate en p_cs VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum: every joinable dummy's pair loads p_cs, and a 0.6 um switch gate is a light load
+Xcs_p gate en_n p_cs VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ same as the NMOS, passes the top of the edge
 Xcs_off gate en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static hold, minimum
 
 * Pass the precharge gates
-Xpre_n pchgb en p_pchgb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.9 um of precharge gates, well inside the pchg window
-Xpre_p pchgb en_n p_pchgb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ same as the NMOS, passes the top of the edge
+Xpre_n pchgb en p_pchgb VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum: loads p_pchgb at every dummy, and 0.9 um of precharge gates settle well inside the pchg window
+Xpre_p pchgb en_n p_pchgb VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ same as the NMOS, passes the top of the edge
 Xpre_on pchgb en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ static hold, minimum
 .ends rom_dummy_enable
 
