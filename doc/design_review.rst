@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan (R1 to
 R7), the first whole circuit was reviewed from its netlists and waveforms (R8 to R11), and the revised plan
-once more (Q1 to Q5). Each finding came with a failing case. The last column names the bench or test that
+once more (Q1 to Q5). The plan beyond the specification was reviewed last (S1 to S9), and the energy
+rows S1, S2, S7 and S8 are in the table. Each finding came with a failing case. The last column names the bench or test that
 covers the finding in this project.
 
 .. list-table::
@@ -143,6 +144,235 @@ covers the finding in this project.
      - ``units`` at tt on the extracted array with the copy gates precharged: 24.3 fF against 27.3 fF
        without any trim (amplifier inputs of 0.8 um), 30.9 fF against 31.7 fF with the 1.25 um trim (inputs
        of 1.6 um)
+   * - S1
+     - The phase lines were budgeted at 70 fJ, but the six lines that switch every read carry 39 fF of
+       estimated wire (56 fJ at 1.2 V), and p_pchgb alone drove 7.2 um of fill and copy-gate precharge gates.
+     - serious
+     - Phase budget of 130 fJ from a table of gate width and wire length by net, with the copy-gate
+       precharge, the 0.6 um share switches and every estimated wire kept. The cuts are listed under
+       "Read energy" below.
+     - the energy split by net at tt (scratch run), the energy bench at every corner, ``share`` at the
+       passives crossings in ``make crossings``
+   * - S2
+     - Taking capacitance off the units would mean smaller amplifier inputs again, and CI judges the offset
+       at tt alone, so a 12 mV miss at ff_hot could pass unseen.
+     - serious
+     - The amplifier inputs, their isolation devices, gate capacitors and stubs are kept exactly. Every
+       amplifier change was checked with 100 offset samples at ff_hot and at ff_passive_wcs as well as at
+       tt.
+     - ``offset`` with 100 samples at tt, ff_hot and ff_passive_wcs; ``make sa-records``
+   * - S7
+     - The energy budget covers rom_core on word 0x0, while a user sees the macro with rom_cal and a read
+       of any word.
+     - moderate
+     - rom_core's figures are labelled as rom_core's, and the datasheet gives rom_cal's power after
+       cal_done on its own line.
+     - datasheet, "Power and energy"
+   * - S8
+     - A discharge limited to the selected group leaves stale charge on the other bitlines, which kicks a
+       selected neighbour by up to 36 mV.
+     - moderate
+     - The discharge was not limited to the selected group. All sixteen bitlines are emptied every read,
+       so no bitline carries charge from an earlier read and the case does not arise.
+     - not needed while every bitline is discharged each read
+
+Read energy
+-----------
+
+The first energy bench at tt read 560.5 fJ for rom_core's charge-sharing read and 547.5 fJ for the
+full-swing read (102.4%). A scratch copy of the energy bench with a 0 V ammeter on the supply of each
+device group split the periphery further. The table gives the baseline by net, with the gate width that
+each net switches and its estimated wire, in fJ a read at tt.
+
+.. list-table:: Baseline energy by net, tt, word 0x0, K = 2 (scratch split of the energy bench)
+   :header-rows: 1
+   :widths: 18 42 14 13 13
+
+   * - Net or group
+     - Gates switched
+     - Wire
+     - Charge-sharing (fJ)
+     - Full-swing (fJ)
+   * - p_eval
+     - 16 NAND3 eval inputs of 0.6 um N and 0.6 um P, join switch 0.6 um (19.8 um)
+     - 30 um, 6 fF
+     - 51.4
+     - 52.0
+   * - dis
+     - 23 NMOS of 0.3 um (6.9 um), NAND2 and inverter
+     - 40 um, 8 fF
+     - 38.1
+     - 0.0
+   * - p_cs
+     - 5 share switches of 0.6 um, the dummies' cs_n inverter (3.9 um), NAND2 and inverter
+     - 40 um, 8 fF
+     - 28.8
+     - 0.0
+   * - p_pchg
+     - 6 latch pass devices, 6 keeper clocks, 2 local inverters, the p_pchgb inverter (5.1 um)
+     - 40 um, 8 fF
+     - 26.9
+     - 26.9
+   * - p_pchgb
+     - 8 fill PMOS of 0.3 um and 32 copy-gate precharge PMOS of 0.15 um (7.2 um)
+     - 15 um, 3 fF
+     - 20.6
+     - 19.9
+   * - p_sae
+     - 4 track inverters (3.0 um)
+     - 30 um, 6 fF
+     - 20.6
+     - 20.6
+   * - pre_n
+     - 5 precharge PMOS of 0.3 um (1.5 um)
+     - 20 um, 4 fF
+     - 0.0
+     - 11.1
+   * - pin inverters
+     - eval 11.6, sae 6.7, pchg 5.8, cs 1.3 fJ
+     - none
+     - 25.4
+     - 25.5
+   * - dummies' cs_n
+     - 8 NOR inputs (6.0 um)
+     - none
+     - 14.8
+     - 0.0
+   * - dummies' share gates
+     - K = 2 switch gates of 0.6 um and their NOR outputs
+     - none
+     - 9.1
+     - 0.0
+   * - amplifier track (4)
+     - each 6 isolation devices of 0.15 um, 4 clear devices of 0.2 um, one inverter (2.45 um)
+     - none
+     - 33.8
+     - 33.2
+   * - amplifier delayed and reset (4)
+     - each the reset inverter (1.3 um) and the tail PMOS (0.9 um)
+     - none
+     - 37.8
+     - 38.3
+   * - amplifier tail, inputs and latch (4)
+     - tail node, inner nodes and latch outputs: latch PMOS 1.6/0.2 um, NMOS 1.0/0.3 um, output inverters
+     - none
+     - 136.2
+     - 128.1
+   * - amplifier output inverters (4)
+     - SR latch inputs (0.7 um)
+     - none
+     - 10.0
+     - 10.0
+   * - wordline path
+     - drivers 22.1, NAND outputs 13.9, address latches 4.1 fJ
+     - wordline
+     - 40.1
+     - 39.5
+   * - bitlines (vpre)
+     - K dummies refilled, or the '0' sense nodes in the full-swing read
+     - array
+     - 65.1
+     - 142.6
+
+The periphery was cut in three steps, each measured with ``signoff sim signoff/rom.toml energy --corner tt``
+on the extracted array. Each step kept the fixed loads of S1 and S2: the amplifier inputs, their isolation
+devices, gate capacitors and stubs, the 0.6 um share switches, the copy-gate precharge and every estimated
+wire.
+
+#. Phase lines. The sixteen row gates share one eval footer, so p_eval drives 6.8 um of gate in place of
+   19.8 um, and the eval input inverter and the p_eval driver shrink. dis and p_cs are single NOR stages
+   from pchg_n and cs_n, with the static full-swing device at the supply end. The p_pchg and p_sae drivers
+   are sized for their loads. The first cut of the footer left the previous wordline at 0.55 V at ss_cold
+   (decode bench, 17 errors), and the 1.0 um footer pull-up and 0.3 um row pull-ups that fixed it cost
+   about 12 fJ in the wordline path.
+#. Dummies. Each joinable dummy takes p_cs and p_pchgb through a minimum transmission gate under its static
+   enable, so only the K joined dummies switch. An unjoined dummy holds its switch off and its precharge on,
+   so it is full when the search first joins it. The dummies' cs_n inverter and NOR gates are gone.
+#. Amplifiers, on a scratch merge. rom_sa held the four amplifiers and one sae timing chain. The track and reset lines are
+   gated against each other, so that the tails are off before the clear devices turn on. Each tail was a
+   weak 0.15/0.25 um PMOS, the latch devices 0.4/0.2 um PMOS and 0.3/0.3 um NMOS, the clear devices
+   minimum, and one device joined the inner nodes instead of grounding them. The weak tail gives the
+   inputs more time to integrate, so the offset fell while the decision at ss_cold grew from 1.4 to 2.4 ns.
+
+.. list-table:: Energy by block after each step, tt, fJ a read (charge-sharing / full-swing)
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Block
+     - Baseline
+     - 1. Phase lines
+     - 2. Dummies
+     - 3. Amplifiers (not kept)
+     - Budget (charge-sharing)
+   * - Amplifiers
+     - 218.9 / 208.3
+     - 218.4 / 206.9
+     - 218.5 / 206.9
+     - 119.5 / 120.5
+     - 130
+   * - Phase buffers and switch gates
+     - 211.9 / 156.0
+     - 175.3 / 127.8
+     - 173.0 / 121.1
+     - 165.2 / 113.4
+     - 130
+   * - Dummies
+     - 23.3 / 0.1
+     - 23.1 / 0.0
+     - -0.7 / 0.0
+     - -0.6 / 0.1
+     - 15
+   * - Wordline path
+     - 38.5 / 37.9
+     - 47.4 / 47.5
+     - 47.4 / 47.6
+     - 47.4 / 47.6
+     - 35
+   * - Column path
+     - 2.8 / 2.7
+     - 2.8 / 2.8
+     - 2.8 / 2.9
+     - 2.8 / 2.9
+     - 3
+   * - Bitlines (vpre)
+     - 65.1 / 142.6
+     - 66.0 / 142.4
+     - 64.8 / 142.9
+     - 66.3 / 140.4
+     - 65
+   * - Total, rom_core
+     - 560.5 / 547.5
+     - 532.9 / 527.4
+     - 505.7 / 521.4
+     - 400.6 / 424.9
+     - 400
+   * - Ratio (stretch row)
+     - 102.4%
+     - 101.1%
+     - 97.0%
+     - 94.3%
+     -
+
+A dummy whose share gate is held low draws a little charge back through its gate as the bus moves, so the
+dummies' figure is slightly negative. The macro keeps steps 1 and 2, so rom_core's read takes 505.7 fJ at
+tt and the read_energy row (0.40 pJ) stays in signoff/pending with that figure.
+
+The first cut of step 3 met the offset rows with margin (100 samples: 6.4 mV at tt, 8.5 mV at ff_hot and at
+ff_passive_wcs, against 7.05, 9.98 and 10.7 mV before), but it was not kept. With it, the read bench at
+ff_hot stopped with "timestep too small" 12.8 ns into a read, and a later cut, which grounded the inner
+nodes again so that the inputs sit in reset as their stubs and the dummies' copies do, stopped the read and
+share benches at ss_cold 13.7 ns into a read. Both stops fall in the amplifier's decision window, after sae.
+The same cut with a smaller p_sae driver read 403.8 fJ. The noise deck also gave the weak tails too little
+time (3 ns of transient against a 2.4 ns decision at ss_cold). doc/failures.rst has the note.
+
+The stretch row stays out of reach at 16 rows. Its ratio is (P_cs + B_cs) / (P_fs + B_fs), with P the
+periphery and B the bitlines. The charge-sharing read still switches p_cs, dis and the joined dummies'
+gates, which the full-swing read does not, and the full-swing read switches only pre_n in their place, so
+P_cs is about 50 fJ above P_fs. With B_cs near 66 fJ and B_fs near 140 fJ, a ratio of 50% would need
+P_cs + 66 below (P_fs + 140) / 2, that is P_fs under about -90 fJ, and no periphery can meet that. Even with
+P_cs equal to P_fs, the row needs P_fs under about 8 fJ, less than one amplifier's clocked nodes. The
+technique pays where the bitlines carry more cells, as in the 64-row version, whose bitline energy is
+about four times larger while the periphery stays nearly the same.
 
 Recorded runs
 -------------

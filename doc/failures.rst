@@ -172,3 +172,32 @@ edges. The inner stage of the buffer swings the gates of its output devices befo
 gate-drain capacitance carries that step onto the lightly loaded output. pchg's edge plays no part, since
 the scratch deck had no pchg. The macro's pins see the same kick from any standard-cell driver, and 1.23 V
 is inside the 1.32 V that the devices take, so the bench and the plot are left as they are.
+
+Previous wordline still high with one eval footer
+-------------------------------------------------
+
+The first cut of the shared eval footer gave each row only a 0.15 um pull-up on its gate. That device had to
+charge the row gate and the shared stack nodes, and at ss_cold the previous cycle's wordline was still at
+0.55 V when the decode bench checked the next row (17 errors). A 1.0 um PMOS now lifts the footer node as
+eval falls, the row pull-ups are 0.3 um, and the wordline driver is skewed (1.6 um P, 1.2 um N). The
+wordline falls in 0.323 ns at ss_cold, and the decode bench reads 0 errors at every corner. The fix costs
+about 12 fJ a read in the wordline path.
+
+Weak-tail amplifier lost its time step
+--------------------------------------
+
+The low-energy amplifier of the energy work (one sae timing chain, 0.15/0.25 um tails, small latch devices)
+cut the four amplifiers from 218.9 to 119.5 fJ a read at tt, with offset sigmas of 6.4 mV at tt and 8.5 mV
+at ff_hot. On a scratch merge the read bench at ff_hot stopped with "timestep too small" at 1.053 us, 12.8
+ns into a read, and with its inner nodes grounded again the read and share benches at ss_cold stopped at
+0.254 us, 13.7 ns into a read. Both stops lie in the decision window after sae, where only the amplifiers
+move. The noise deck's 3 ns transient was also too short for its 2.4 ns decision at ss_cold. The cause of
+the stops was not found in the session, so the macro keeps the amplifier that is signed off, and the
+read_energy row stays in signoff/pending.
+
+Energy bench over its time limit
+--------------------------------
+
+With the machine loaded by other runs, ``signoff sim signoff/rom.toml energy --corner tt`` passed its
+10-minute limit. The same deck run by hand took 560 s, and a 0.2 us cut of it took the same time with the
+old and new netlists, so the design did not slow it. The bench's limit is now 25 minutes.

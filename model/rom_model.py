@@ -117,9 +117,10 @@ def bitline_energy(k, vdd, sense, reference, dummy, pass_level=None, switch=None
 
 def read_energy(vdd, switched, bitline):
     """Energy of one read: every block's switched capacitance charged from 0 V to VDD, and the
-    bitline energy from vpre."""
-    if any(farads < 0 for farads in switched.values()):
-        raise ModelError("a block's switched capacitance is negative")
+    bitline energy from vpre. A block may hand back a little charge, as an idle dummy's held gate
+    does, so a slightly negative capacitance is kept."""
+    if not all(math.isfinite(farads) for farads in switched.values()) or not math.isfinite(bitline):
+        raise ModelError("a block's switched capacitance or the bitline energy is not a number")
     return sum(switched.values()) * vdd ** 2 + bitline
 
 

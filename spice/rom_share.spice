@@ -24,7 +24,7 @@ Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.1
 Cw_p_pchg p_pchg VSS 8f $ 40 um at 0.2 fF/um
 
 * Dummy precharge
-Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ seven joined dummies' precharge gates and eight pass junctions, 0.4 ns edges at ss_cold
+Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ up to seven joined dummies' precharge gates and seven pass junctions, 0.4 ns edges at ss_cold
 Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
 Cw_p_pchgb p_pchgb VSS 3f $ 15 um at 0.2 fF/um
 
@@ -46,7 +46,7 @@ Cw_pre_n pre_n VSS 4f $ 20 um at 0.2 fF/um
 
 * Share gate: cs and not fs_test, as a NOR of cs_n and fs_t like the discharge gate
 Xcsg_pf csg_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
-Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twelve 0.6 um switches at K = 7, eight pass junctions and 8 fF of wire, 0.45 ns edge at ss_cold
+Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twelve 0.6 um switches at K = 7, seven pass junctions and 8 fF of wire, 0.45 ns edge at ss_cold
 Xp_cs_n p_cs cs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same falling edge as before, which sets the switches' injection into V_CS
 Xcsg_nf p_cs fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds p_cs low in the full-swing test, minimum
 Cw_p_cs p_cs VSS 8f $ 40 um at 0.2 fF/um
@@ -57,7 +57,7 @@ Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p
 Cw_p_eval p_eval VSS 6f $ 30 um at 0.2 fF/um
 
 * Sense enable for four amplifiers
-Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ about 1 um of gate in rom_sa and 6 fF of wire
+Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ four amplifiers' first inverters (3 um) and 6 fF of wire
 Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ twice the NMOS for equal edges
 Cw_p_sae p_sae VSS 6f $ 30 um at 0.2 fF/um
 

@@ -95,8 +95,9 @@ def test_read_energy_adds_switched_capacitance_and_bitlines():
     switched = {"amplifiers": 100e-15, "phases": 50e-15}
     assert rm.read_energy(VDD, switched, 60e-15) == pytest.approx(150e-15 * VDD ** 2 + 60e-15)
     assert rm.read_energy(2 * VDD, switched, 0.0) == pytest.approx(4 * rm.read_energy(VDD, switched, 0.0))
+    assert rm.read_energy(VDD, {"phases": 10e-15, "dummies": -1e-15}, 0.0) == pytest.approx(9e-15 * VDD ** 2)
     with pytest.raises(rm.ModelError):
-        rm.read_energy(VDD, {"phases": -1e-15}, 0.0)
+        rm.read_energy(VDD, {"phases": math.nan}, 0.0)
 
 
 # Read-fail probability
