@@ -307,14 +307,14 @@ The read energy row is a stretch row and is missed. The next section gives the r
 Power and energy
 ----------------
 
-The macro draws 30.7 uW at 50 MHz and tt while it reads every word of the code (read bench). rom_cal adds
-8.3 uW after cal_done at 50 MHz (flow bench, typical Liberty corner, with the controller reading a random
-word every cycle), so the two together draw about 39 uW.
+The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads
+every word of the code (27.9 uW at tt in the clean-clone CI run of commit c118301, against 30.7 uW before
+the energy work), and the energy bench the energy of one read of the word with the most '0' bits
+(0x0 in code/rom.hex) at the calibrated K, with each block on its own supply ammeter
+(benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at 50 MHz (flow bench, typical Liberty
+corner, with the controller reading a random word every cycle), about 170 fJ a read, as a line of its own.
 
-The energy bench reads the word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, then in
-the full-swing test read, with each block on its own supply ammeter (benches/energy_core.inc). At tt:
-
-.. list-table:: Energy per read by block, tt, extracted array
+.. list-table:: rom_core's energy per read by block, tt, extracted array (energy bench)
    :header-rows: 1
    :widths: 40 20 20
 
@@ -322,33 +322,95 @@ the full-swing test read, with each block on its own supply ammeter (benches/ene
      - Charge-sharing read (fJ)
      - Full-swing read (fJ)
    * - Array and bitlines (vpre)
-     - 65.1
-     - 142.6
+     - 64.8
+     - 142.9
    * - Dummies (enables and share gates)
-     - 23.3
-     - 0.1
+     - -0.7
+     - 0.0
    * - Wordline path
-     - 38.5
-     - 37.9
+     - 47.4
+     - 47.6
    * - Column path
      - 2.8
-     - 2.7
+     - 2.9
    * - Phase buffers and switch gates
-     - 211.9
-     - 156.0
+     - 173.0
+     - 121.1
    * - Amplifiers
-     - 218.9
-     - 208.3
-   * - Total
-     - 560.5
-     - 547.5
+     - 218.5
+     - 206.9
+   * - Total, rom_core
+     - 505.7
+     - 521.4
 
-The charge-sharing read takes 46% of the full-swing read's bitline energy, but the bitlines are only 12% of
-a read. The amplifiers and the phase lines take 77%, the same in both modes or more in the charge-sharing
-read, which drives the share switches and the dummy gates. So the ratio of whole reads is 102%, and the
-stretch row is missed. At 16 rows the periphery dominates. The technique pays in the hierarchical 64-row
-version, where the bitlines carry four times the cells, and cutting the amplifier and phase-line energy is
-the first work on this macro. doc/energy_by_block.png plots the table (model/plots.py).
+A dummy that is not joined holds its share gate low and hands a little charge back as the bus moves,
+so its figure is slightly negative. The energy bench at the five corners, run by hand with ``signoff sim
+signoff/rom.toml energy --corner C`` on the design of this revision:
+
+.. list-table:: rom_core's charge-sharing read by corner (energy bench, extracted array), fJ
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Total
+     - Full-swing
+     - Ratio
+     - Amplifiers
+     - Phases
+     - Bitlines
+     - Wordline
+   * - tt
+     - 505.7
+     - 521.4
+     - 97.0%
+     - 218.5
+     - 173.0
+     - 64.8
+     - 47.4
+   * - ss_cold
+     - 391.0
+     - 392.7
+     - 99.6%
+     - 164.9
+     - 136.8
+     - 52.4
+     - 35.8
+   * - ff_hot
+     - 684.4
+     - 714.6
+     - 95.8%
+     - 308.2
+     - 218.2
+     - 81.5
+     - 70.2
+   * - sf_hot
+     - 415.7
+     - 428.6
+     - 97.0%
+     - 179.9
+     - 139.4
+     - 53.5
+     - 40.8
+   * - fs_cold
+     - 400.9
+     - 410.8
+     - 97.6%
+     - 170.3
+     - 139.5
+     - 52.1
+     - 37.9
+
+The phase lines and the dummies were redesigned for energy: the sixteen row gates share one eval footer,
+dis and p_cs are single NOR stages, and only the K joined dummies switch their share and precharge gates.
+This took rom_core's read from 560.5 to 505.7 fJ at tt. The read_energy row (0.40 pJ at tt) is not met and
+stands in signoff/pending. The amplifiers are now the largest block. A low-energy amplifier cut them to
+119.5 fJ, but its transient lost its time step at ss_cold and ff_hot, so it is not in the macro
+(doc/design_review.rst, "Read energy", and doc/failures.rst).
+
+The charge-sharing read still takes 97% of the full-swing read. The bitlines take 45% of their full-swing
+energy, but the periphery, which both modes pay, is 87% of a read. The stretch row is out of reach at 16
+rows, and the design review gives the arithmetic. doc/energy_by_block.png plots the baseline split of the
+first energy bench (model/plots.py) and was not redrawn for this revision.
 
 .. image:: energy_by_block.png
 
@@ -427,10 +489,13 @@ reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift t
 gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
 the share bench, which includes the lift, reads +5 to +7 mV.
 
-The model also gives the bitline energy from vpre, from the same charge curves: 63.6 fJ for a
-charge-sharing read at K = 2 (the K dummies refilled from V_D) and 131 fJ for a full-swing read of four '0'
-bits (four sense nodes refilled from 0 V) at tt, against 65.1 fJ and 142.6 fJ from the energy bench. The
-other blocks' energy is not modelled and comes from the energy bench alone.
+The model also gives the energy of a whole read. The bitlines come from the same charge curves (the K
+dummies refilled from V_D, or the '0' sense nodes refilled from 0 V in the full-swing read). Every other
+block is a switched capacitance, taken from a short run of rom_core with an ammeter on each block at
+K = 2 on the energy word, and charged to VDD once a read. Before the phase lines and the dummies were
+redesigned, the model bench at tt gave 553.8 fJ and 534.6 fJ for the two reads, against 560.5 fJ and
+547.5 fJ from the energy bench (1.2% and 2.4% low). The comparison at every corner for this revision is
+in the CI run's model figures (energy_fj, energy_fs_fj) and was not copied here.
 
 Sense amplifier offset and noise
 --------------------------------

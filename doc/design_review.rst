@@ -500,6 +500,10 @@ CI.
      - kept_pct = 100.0
      - kept_pct = 96.8
 
+These crossings have not been run again since the phase lines and the dummies were redesigned for energy.
+The amplifier is unchanged, so the offset figures stand. The units, share, decode and array figures are
+those of the earlier revision.
+
 The decode bench holds no kit resistor or capacitor, only extracted and ideal wire capacitance, so it gives
 the same figures at ss_cold and ss_passive_bcs. Every row that these benches carry is met at every crossing.
 Before the amplifier inputs were doubled, the same target gave an offset sigma of 12.8 mV at ff_low_hot and

@@ -28,6 +28,23 @@ four-input sense amplifier.
                                           └──────────────────────────────────┘
 ```
 
+## Headline results
+
+The circuit figures come from the extracted array with the periphery as schematics. The reads, access,
+power, V_CS and V_REF are from the clean-clone CI run of `signoff run signoff/rom.toml` at commit c118301,
+which had printed those benches' figures at the time of writing. The other runs are named in the table.
+
+| Result | Figure | Where and how |
+|---|---|---|
+| Reads | 0 misread words of 64, K = 2 | every corner, read bench, extracted array |
+| Access, eval to dout at 90% | 4.01 ns worst, 3.35 ns at tt (limit 6 ns) | ss_cold, read bench, extracted array |
+| V_CS against K/(M+1+K)·VDD | 3.5% worst of tt, ss_cold and ff_hot (limit 12%) | ss_cold, share bench, extracted array |
+| abs(V_REF - V_CS/2) | 6.8 mV worst of tt, ss_cold and ff_hot (limit 25 mV) | ss_cold, share bench, extracted array |
+| Amplifier offset sigma, 100 samples | 7.05 mV (limit 12 mV) | tt, offset bench, schematic, from the earlier CI run, since rom_sa is unchanged |
+| Supply power, all 64 words at 50 MHz | 27.9 uW, rom_core alone (goal 20 uW, not met) | tt, read bench, extracted array |
+| Read energy, word 0x0 | 505.7 fJ, rom_core alone (goal 400 fJ, not met) | tt, `signoff sim` energy bench, extracted array |
+| Model against the transistors on V_CS | 5.7% at tt (limit 10%) | tt, `signoff sim` model bench, model and extracted array |
+
 ## Datasheet
 
 doc/datasheet.rst describes the macro: its blocks, pins and read cycle, the start-up search, the operating
