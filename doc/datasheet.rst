@@ -494,8 +494,10 @@ dummies refilled from V_D, or the '0' sense nodes refilled from 0 V in the full-
 block is a switched capacitance, taken from a short run of rom_core with an ammeter on each block at
 K = 2 on the energy word, and charged to VDD once a read. Before the phase lines and the dummies were
 redesigned, the model bench at tt gave 553.8 fJ and 534.6 fJ for the two reads, against 560.5 fJ and
-547.5 fJ from the energy bench (1.2% and 2.4% low). The comparison at every corner for this revision is
-in the CI run's model figures (energy_fj, energy_fs_fj) and was not copied here.
+547.5 fJ from the energy bench (1.2% and 2.4% low). On this revision the model bench of the CI run of commit c118301 gave
+506.3 fJ at tt, 691.6 fJ at ff_hot, 409.2 fJ at sf_hot and 412.5 fJ at fs_cold for the charge-sharing read,
+against 505.7, 684.4, 415.7 and 400.9 fJ from the energy bench (+0.1%, +1.1%, -1.6% and +2.9%). Its ss_cold
+figure had not been printed when this was written.
 
 Sense amplifier offset and noise
 --------------------------------
