@@ -285,8 +285,10 @@ def periphery_deck(header, netlist, word):
 .include {ROOT}/benches/energy_core.inc
 .param fs=1 fs_from={NORMAL_READS * PERIOD_NS + 0.2}n
 
-* Pivot as the energy deck does, since the 0 V ammeters stall KLU's default pivoting
+* The 0 V ammeters stall KLU's pivoting. Even at the energy deck's pivrel of 0.9 the operating point
+* failed at ss_cold here, so this short deck takes the sparse solver.
 .option pivrel=0.9
+.options sparse
 
 * No start-up search: K and the word are tied
 Vcal_done cal_done 0 0
