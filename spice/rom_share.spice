@@ -28,11 +28,11 @@ Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0
 Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
 Cw_p_pchgb p_pchgb VSS 3f $ 15 um at 0.2 fF/um
 
-* Discharge gate: pchg and not fs_test, 22 NMOS gates
+* Discharge gate: pchg and not fs_test, 23 NMOS gates
 * Drive dis with one NOR stage from pchg_n and put the static fs_t device at the supply end, so that its
 * inner node stays at VDD and only the pchg_n pair switches in a read.
 Xdis_pf dis_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
-Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 22 gates of 0.3 um and 8 fF of wire, 0.35 ns edge at ss_cold
+Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 23 gates of 0.3 um and 8 fF of wire, 0.35 ns edge at ss_cold
 Xdis_n dis pchg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ ends the discharge within 0.2 ns of pchg
 Xdis_nf dis fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds dis low in the full-swing test, minimum
 Cw_dis dis VSS 8f $ 40 um at 0.2 fF/um
