@@ -35,10 +35,7 @@ Xunit3 sn3 0 cap_cmim w=3.1u l=3.1u
 Xreference ref 0 cap_cmim w=4.42u l=4.42u
 
 * amplifiers
-Xsa0 VDD 0 sae sn0 ref ref dout0 rom_sa
-Xsa1 VDD 0 sae sn1 ref ref dout1 rom_sa
-Xsa2 VDD 0 sae sn2 ref ref dout2 rom_sa
-Xsa3 VDD 0 sae sn3 ref ref dout3 rom_sa
+Xsa VDD 0 sae sn0 sn1 sn2 sn3 ref ref dout0 dout1 dout2 dout3 rom_sa
 
 * output loads
 Cwire0 dout0 0 6f $ 30 um at 0.2 fF/um
@@ -51,11 +48,11 @@ Xnext2 next2 dout2 VDD 0 sg13g2_inv_1
 Xnext3 next3 dout3 VDD 0 sg13g2_inv_1
 
 * start the output latches opposite to their answers at full signal
-.ic v(xsa0.q)=0 v(xsa0.qb)={vdd} v(xsa1.q)={vdd} v(xsa1.qb)=0
-.ic v(xsa2.q)={vdd} v(xsa2.qb)=0 v(xsa3.q)=0 v(xsa3.qb)={vdd}
+.ic v(xsa.xamp0.q)=0 v(xsa.xamp0.qb)={vdd} v(xsa.xamp1.q)={vdd} v(xsa.xamp1.qb)=0
+.ic v(xsa.xamp2.q)={vdd} v(xsa.xamp2.qb)=0 v(xsa.xamp3.q)=0 v(xsa.xamp3.qb)={vdd}
 
 .control
-save sae dout0 dout1 xsa0.out_sn xsa0.out_ref
+save sae dout0 dout1 xsa.xamp0.out_sn xsa.xamp0.out_ref
 let half = supply/2
 let high = 0.9*supply
 let low = 0.1*supply
@@ -82,8 +79,8 @@ while step lt 11
 
   * read the decision of copy 0
   let last = length(time) - 1
-  let out_sn = v(xsa0.out_sn)[last]
-  let out_ref = v(xsa0.out_ref)[last]
+  let out_sn = v(xsa.xamp0.out_sn)[last]
+  let out_ref = v(xsa.xamp0.out_ref)[last]
   let data = v(dout0)[last]
   let one = (out_ref gt half) & (out_sn lt low) & (data gt high)
   let zero = (out_sn gt half) & (out_ref lt low) & (data lt low)

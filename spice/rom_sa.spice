@@ -1,14 +1,7 @@
-* rom_sa sense amplifier
+* rom_sa sense amplifiers
 
-.subckt rom_sa VDD VSS sae sn vh vl dout
-
-* sae to track, delayed and reset
-Xtrack_n track sae VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ small load on the shared sae line
-Xtrack_p track sae VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ balanced edges
-Xdelay_n delayed track VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ one gate delay
-Xdelay_p delayed track VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ one gate delay
-Xreset_n reset delayed VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ drives the tail gate
-Xreset_p reset delayed VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ drives the tail gate
+* One amplifier: input isolation, PMOS input quad, latch and output set-reset latch
+.subckt rom_sa_amp VDD VSS track reset sn vh vl dout
 
 * input isolation
 Xiso_sn1 gate_sn1 track sn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, least injection
@@ -33,24 +26,24 @@ Xcap_stub1 VDD stub1 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p p
 Xcap_stub2 VDD stub2 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ copy of Xcap_sn1
 
 * tail and inputs
-Xtail tail reset VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.27p as=0.27p pd=2.4u ps=2.4u $ weak, so the inputs integrate longer, 1.4 ns at ss_cold
+Xtail tail reset VDD VDD sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak, so the inputs integrate longer; sets the decision time, about 2.4 ns at ss_cold
 Xin_sn1 inner_sn gate_sn1 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2: at 0.2 um2 the offset sigma reached 14.5 mV at ff_hot
 Xin_sn2 inner_sn gate_sn2 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
 Xin_h inner_ref gate_h tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
 Xin_l inner_ref gate_l tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
 
 * cross-coupled latch
-Xlatch_psn out_sn out_ref inner_sn VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.32 um2, in series with the inputs
-Xlatch_pref out_ref out_sn inner_ref VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.32 um2, in series with the inputs
-Xlatch_nsn out_sn out_ref VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 0.3 um2 for matching
-Xlatch_nref out_ref out_sn VSS VSS sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 0.3 um2 for matching
+Xlatch_psn out_sn out_ref inner_sn VDD sg13_lv_pmos w=0.4u l=0.2u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ small: the weak tail sets the current, and the input pair the offset
+Xlatch_pref out_ref out_sn inner_ref VDD sg13_lv_pmos w=0.4u l=0.2u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ small: the weak tail sets the current, and the input pair the offset
+Xlatch_nsn out_sn out_ref VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.09 um2, long for matching at a small gate load
+Xlatch_nref out_ref out_sn VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.09 um2, long for matching at a small gate load
 
-* Release the clear devices with track, two gate delays before the tail, so that they are
-* off and take no part in the race when the tail turns on.
-Xclear_sn out_sn track VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1.0u ps=1.0u $ a few fF in 12 ns
-Xclear_ref out_ref track VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1.0u ps=1.0u $ a few fF in 12 ns
-Xclear_isn inner_sn track VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1.0u ps=1.0u $ a few fF in 12 ns
-Xclear_iref inner_ref track VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1.0u ps=1.0u $ a few fF in 12 ns
+* Clear the latch and both inner nodes to VSS, so that the inputs sit in reset as the stubs
+* and the dummies' copies are biased. track releases them two gate delays before the tail.
+Xclear_sn out_sn track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, a few fF in 12 ns
+Xclear_ref out_ref track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, a few fF in 12 ns
+Xclear_isn inner_sn track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, a few fF in 12 ns
+Xclear_iref inner_ref track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, a few fF in 12 ns
 
 * invert latch outputs
 Xsnb_n outb_sn out_sn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ equal load on both sides
@@ -71,5 +64,38 @@ Xhold_pb qb q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u
 * output buffer
 Xout_n dout qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 30 um of wire and one gate
 Xout_p dout qb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 30 um of wire and one gate
+
+.ends rom_sa_amp
+
+.subckt rom_sa VDD VSS sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3
+
+* The track and reset lines gate each other. As sae rises, track falls (isolation and clears
+* off) two gate delays before reset turns the tails on; as sae falls, reset turns the tails
+* off before track clears the latches, so no tail ever drives a clear device.
+
+* track = NOR(sae, tail_on)
+Xtrack_na track sae VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ isolates all 24 gates; its edge starts the decision
+Xtrack_nb track tail_on VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, sae already holds track low
+Xtrack_pa track_mid sae VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ slow rise is harmless, the next read is 12 ns away
+Xtrack_pb track tail_on track_mid VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ slow rise is harmless, the next read is 12 ns away
+Xtrackb_n track_b track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ one gate delay, minimum
+Xtrackb_p track_b track VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ one gate delay, minimum
+
+* reset = NAND(sae, track_b)
+Xreset_na reset sae reset_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ four 0.15 um tails and the wire
+Xreset_nb reset_mid track_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ four 0.15 um tails and the wire
+Xreset_pa reset sae VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ turns the tails off as sae falls
+Xreset_pb reset track_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, sae already holds reset high
+Xtailon_n tail_on reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum
+Xtailon_p tail_on reset VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
+
+* The four amplifiers sit side by side, so the chain's lines cross them
+Cw_track track VSS 4f $ 20 um at 0.2 fF/um
+Cw_reset reset VSS 4f $ 20 um at 0.2 fF/um
+
+Xamp0 VDD VSS track reset sn0 vh vl dout0 rom_sa_amp
+Xamp1 VDD VSS track reset sn1 vh vl dout1 rom_sa_amp
+Xamp2 VDD VSS track reset sn2 vh vl dout2 rom_sa_amp
+Xamp3 VDD VSS track reset sn3 vh vl dout3 rom_sa_amp
 
 .ends rom_sa

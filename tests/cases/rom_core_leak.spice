@@ -19,10 +19,7 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bh bll VSS rom_array
 
-Xsa0 VDD VSS p_sae sn0 vh vl dout0 rom_sa
-Xsa1 VDD VSS p_sae sn1 vh vl dout1 rom_sa
-Xsa2 VDD VSS p_sae sn2 vh vl dout2 rom_sa
-Xsa3 VDD VSS p_sae sn3 vh vl dout3 rom_sa
+Xsa VDD VSS p_sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3 rom_sa
 
 * Extra leak: 20 um at minimum length, gate on VSS, with small junctions so that the
 * node keeps the capacitance of a data unit
