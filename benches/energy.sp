@@ -17,7 +17,9 @@ set wr_vecnames
 save pchg eval cs fs_test cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
 save i(v.xcore.vamplifiers) i(v.xcore.vphases) i(v.xcore.vdummies) i(v.xcore.vwordline) i(v.xcore.vcolumn)
 save xcore.sn0 xcore.sn1 xcore.sn2 xcore.sn3 xcore.vh xcore.vl
-tran 1n 0.9u
+* Cap the step at 100 ps. Steps that grew past it across the amplifiers' decisions stopped
+* the run with "timestep too small", and the decision times move by less than 10 ps below it.
+tran 1n 0.9u 0 100p
 wrdata read.data pchg eval cs fs_test cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
 + i(v.xcore.vamplifiers) i(v.xcore.vphases) i(v.xcore.vdummies) i(v.xcore.vwordline) i(v.xcore.vcolumn)
 + xcore.sn0 xcore.sn1 xcore.sn2 xcore.sn3 xcore.vh xcore.vl

@@ -8,9 +8,11 @@ ROM read: start-up search, then all 64 words
 .control
 set wr_singlescale
 set wr_vecnames
-save bench_timer pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
+save bench_timer clk pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
 stop when v(bench_timer) > 66
-tran 1n 2.5u
-wrdata read.data pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
+* Cap the step at 100 ps. Steps that grew past it across the amplifiers' decisions stopped
+* the run with "timestep too small", and the decision times move by less than 10 ps below it.
+tran 1n 2.5u 0 100p
+wrdata read.data clk pchg eval cal_done cal_fail a0 a1 a2 a3 a4 a5 k0 k1 k2 dout0 dout1 dout2 dout3 i(vdd) i(vpre)
 .endc
 .end

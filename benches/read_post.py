@@ -31,7 +31,7 @@ SENSE = [f"xcore.sn{i}" for i in range(4)] + ["xcore.vh", "xcore.vl"]
 BITLINES = [f"xcore.bl{j}" for j in range(16)]
 LEAK = "@n.xcore.xleak.nsg13_lv_nmos[ids]"
 WANTED = {
-    "read": PINS + SUPPLIES,
+    "read": PINS + SUPPLIES + ["clk"],
     "reserved": PINS,
     "share": PINS + ["sae"] + SENSE,
     "retain": PINS + BITLINES,
@@ -133,6 +133,15 @@ def access_time(waves, read, vdd):
     return worst
 
 
+def sample_edge(waves, read, vdd):
+    """The clk rising edge at which rom_cal samples the read's dout, the last one before the next pchg."""
+    edges = crossings(waves["time"], waves["clk"], vdd / 2, rising=True)
+    edges = edges[(edges > read["eval"]) & (edges <= read["end"])]
+    if not len(edges):
+        raise WaveError(f"no clk edge samples the read at {read['latch'] * 1e9:.1f} ns")
+    return edges[-1]
+
+
 def energy(waves, start, stop, vdd, supplies=SUPPLIES):
     """Energy drawn from the named supplies between two times."""
     time = waves["time"]
@@ -183,10 +192,11 @@ def figures(waves, words, vdd, reserved=False):
     reads = sorted(first.values(), key=lambda read: read["latch"])
     if not reads:
         raise WaveError("no read after cal_done")
-    delays = [delay for delay in (access_time(waves, read, vdd) for read in reads) if delay is not None]
-    if not delays:
+    timed = [(read, delay) for read, delay in ((read, access_time(waves, read, vdd)) for read in reads) if delay is not None]
+    if not timed:
         raise WaveError("no output changed in any read after cal_done, so access time is unmeasured")
-    result["access_ns"] = max(delays) * 1e9
+    result["access_ns"] = max(delay for _, delay in timed) * 1e9
+    result["sample_margin_ns"] = min(sample_edge(waves, read, vdd) - read["eval"] - delay for read, delay in timed) * 1e9
     result["power_uw"] = supply_power(waves, reads[0]["start"], reads[-1]["end"], vdd) * 1e6
     return result
 

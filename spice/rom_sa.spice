@@ -46,10 +46,10 @@ Xclear_isn inner_sn track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as
 Xclear_iref inner_ref track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, a few fF in 12 ns
 
 * invert latch outputs
-Xsnb_n outb_sn out_sn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ equal load on both sides
-Xsnb_p outb_sn out_sn VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ equal load on both sides
-Xrefb_n outb_ref out_ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ equal load on both sides
-Xrefb_p outb_ref out_ref VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ equal load on both sides
+Xsnb_n outb_sn out_sn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, equal load on both sides
+Xsnb_p outb_sn out_sn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ drives one NAND input
+Xrefb_n outb_ref out_ref VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, equal load on both sides
+Xrefb_p outb_ref out_ref VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ drives one NAND input
 
 * NAND set-reset latch
 Xset_na q outb_ref set_mid VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ stacked pull-down

@@ -36,6 +36,7 @@ def synthetic(reads, done_cycle=3, delays=None, current=10e-6, k=2, fail=False):
     waves = {"time": time}
     waves["pchg"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(cycles) for t, v in ((0.5e-9, VDD), (4.5e-9, 0))])
     waves["eval"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(cycles) for t, v in ((9.5e-9, VDD), (19.5e-9, 0))])
+    waves["clk"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(cycles) for t, v in ((0.0, VDD), (PERIOD / 2, 0))])
     waves["cal_done"] = ramp_wave(time, [(done_cycle * PERIOD + 0.1e-9, VDD)])
     waves["cal_fail"] = ramp_wave(time, [(done_cycle * PERIOD + 0.1e-9, VDD)] if fail else [])
     for bit in range(3):
@@ -111,6 +112,35 @@ def test_falling_edge_is_timed_at_ten_percent():
     read = next(one for one in read_post.cycles(waves, VDD) if abs(one["latch"] - latch) < 1e-12)
     assert read_post.access_time(waves, read, VDD) == pytest.approx(3e-9 + 45e-12 - 25e-12, abs=5e-12)
     assert time[-1] > latch
+
+
+def test_sample_margin_known_answer():
+    print("sample margin of a 3 ns output edge against the clk edge at 20 ns")
+    result = read_post.figures(synthetic(all_words()), WORDS, VDD)
+    # dout at 90% at 9.5 + 3 + 0.045 ns, sampled by the clk edge at 20 + 0.025 ns
+    assert result["sample_margin_ns"] == pytest.approx(20.025 - 12.545, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [(1e-9, 8e-9), (8e-9, 1e-9)])
+def test_sample_margin_takes_the_least(order):
+    print(f"least margin of two delays given in order {order}")
+    delays = {index: order[index % 2] for index in range(64)}
+    result = read_post.figures(synthetic(all_words(), delays=delays), WORDS, VDD)
+    assert result["sample_margin_ns"] == pytest.approx(20.025 - 17.545, abs=0.005)
+
+
+def test_output_after_the_sample_edge_gives_a_negative_margin():
+    print("an output that settles after the clk edge")
+    result = read_post.figures(synthetic(all_words(), delays={7: 10.8e-9}), WORDS, VDD)
+    assert result["sample_margin_ns"] == pytest.approx(20.025 - 20.345, abs=0.005)
+
+
+def test_read_without_clk_fails(tmp_path):
+    print("read mode needs the clk column")
+    waves = synthetic(all_words())
+    del waves["clk"]
+    with pytest.raises(read_post.WaveError):
+        read_post.load(write(waves, tmp_path / "read.data"), read_post.WANTED["read"])
 
 
 def test_power_known_answer():
