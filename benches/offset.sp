@@ -74,8 +74,10 @@ while step lt 11
   end
   alter vtest dc = vref_level + dv
   * Cap the time step at 20 ps: one ff_hot sample lost its time step on the load buffer's
-  * falling edge under the default 50 ps
-  tran 50p 3.9n 0 20p
+  * falling edge under the default 50 ps. Run 8 ns past sae, because at ss_cold an input
+  * 1.5 mV from the trip point brings dout0 to 90% only at 4.0 ns, and a 3.9 ns run reported
+  * no clean decision there.
+  tran 50p 9n 0 20p
 
   * read the decision of copy 0
   let last = length(time) - 1
