@@ -32,7 +32,7 @@ Block diagram
    fs_test, vpre ────┼──────►└──────────┘        └────┬─────┘  └────────────┬────────────┘
                      │                          vh, vl (V_REF)         sn[3:0]
                      │                      ┌─────────▼──────────────────────▼─┐
-                     └──────── dout[3:0] ───│ rom_sa x4: isolation, latch, SR  │
+                     └──────── dout[3:0] ───│ rom_sa: 4 latches, one sae chain │
                                             └──────────────────────────────────┘
 
 .. list-table:: Blocks
@@ -62,7 +62,7 @@ Block diagram
        the joined dummies alone, and eight dummy units with copies of every load of a data unit
    * - rom_sa
      - spice/rom_sa.spice
-     - four-input PMOS latch amplifier with input isolation and an SR output latch, one a bit
+     - four four-input PMOS latch amplifiers with input isolation and SR output latches, under one sae chain
    * - rom_cal
      - rtl/rom_cal.sv
      - start-up search for K and the address mux, with a latch clock gate
@@ -151,8 +151,9 @@ A read takes one 20 ns cycle. The bench sources give every phase 50 ps edges thr
    * - eval, from 9.5 ns
      - The selected wordline rises, and a '0' cell discharges its bitline. C_H joins C_L, which gives V_REF.
    * - sae, from 12 ns
-     - The amplifiers' inputs are isolated, the tails turn on, and each latch compares its sense node with
-       V_REF. The SR latch holds the result on dout.
+     - The amplifiers' inputs are isolated, and two gate delays later the tails turn on and each latch
+       compares its sense node with V_REF. The SR latch holds the result on dout. As sae falls, the tails
+       turn off before the latches and inner nodes are cleared.
 
 doc/read_waveform.png shows one read at ss_cold and K = 2 (model/plots.py, from the model bench's core run
 in ``make records``).
@@ -502,6 +503,14 @@ figure had not been printed when this was written.
 Sense amplifier offset and noise
 --------------------------------
 
+The four amplifiers share one sae chain. sae drives track = NOR(sae, tail_on) and reset = NAND(sae,
+track_b), so that track isolates the inputs and releases the clear devices two gate delays before reset
+turns the tails on, and as sae falls the tails turn off before track clears the latches. Each amplifier has
+a 0.15/0.25 um PMOS tail, four 1.6/0.25 um PMOS inputs, a latch of 0.4/0.2 um PMOS and 0.3/0.3 um NMOS, and
+minimum clear devices on both latch outputs and both inner nodes, which hold the inputs in the reset bias of
+the stubs and the dummies' copies. The weak tail lets the inputs integrate longer, which lowers the offset
+and slows the decision.
+
 The offset bench searches each amplifier's trip point with 100 fixed-seed mismatch samples. CI runs it at
 tt. ``make sa-records`` runs it at every corner and writes model/records/sa_corners.csv with the noise
 estimate.
@@ -510,45 +519,58 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 silent in transient. benches/sa_noise.sp times the decision of a 10 mV input, then biases a held copy of
 the amplifier at its balance with the gates at the level that the decision copy reaches, and integrates the
 input-referred noise up to 1/(2·T), where T runs from the tail turning on until the outputs part by 10% of
-VDD. The deck selects the sparse solver, because .noise fails under KLU.
+VDD. Left to its own balance, the held copy's NMOS pair would sink the whole tail current and push the
+inputs into deep triode, which gave a gain of 0.07 and a noise figure five times too high (9.4 mV at tt).
+Noiseless common-mode sinks therefore hold its tail, inner and output levels at those of the decision copy,
+and the deck fails if any of them misses by more than 5 mV. The deck selects the sparse solver, because
+.noise fails under KLU. Both the offset and the noise transients run 8 ns past sae, and a run whose latch
+has not decided by then fails.
 
-.. list-table:: Sense amplifier, schematic, model/records/sa_corners.csv
+.. list-table:: Sense amplifiers, schematic, model/records/sa_corners.csv and the ``make sa-records`` logs
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 14 14 14 16 22 20
 
    * - Corner
-     - Samples
      - Offset mean (mV)
      - Offset sigma (mV)
      - Noise estimate (uV rms)
+     - sae to dout at 90% (ns), 100 samples
+     - Noise window T (ps)
    * - tt
-     - 100
-     - -1.54
-     - 7.05
-     - 1750
+     - -1.07
+     - 5.63
+     - 1787
+     - 1.25 to 1.39
+     - 761
    * - ss_cold
-     - 100
-     - -1.00
-     - 4.93
-     - 1418
+     - -0.83
+     - 4.65
+     - 575
+     - 2.24 to 2.57
+     - 1291
    * - ff_hot
-     - 100
-     - -2.03
-     - 9.98
-     - 1751
+     - -1.29
+     - 7.31
+     - 2549
+     - 0.93 to 1.01
+     - 548
    * - sf_hot
-     - 100
-     - -1.38
-     - 7.53
-     - 2415
+     - -0.78
+     - 6.08
+     - 3065
+     - 1.57 to 1.76
+     - 924
    * - fs_cold
-     - 100
-     - -1.22
-     - 5.48
-     - 1112
+     - -1.02
+     - 4.81
+     - 635
+     - 1.71 to 1.94
+     - 1071
 
-Every corner meets the 12 mV of the offset row. The CI run at tt, with the same seeds, gives the same
-7.05 mV. The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
+Each offset figure is over 100 samples. At the ff, 1.32 V, 105 C crossing with capacitors at wcs, 100 samples give a sigma of
+7.34 mV (``signoff sim benches/crossings.toml offset --corner ff_passive_wcs --samples 100``). Every corner
+meets the 12 mV of the offset row. The decision time runs from sae to dout at 90% with a full V_CS/2 input
+of either sign. The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
 because the means are small against the margins.
 
 Read-fail probability

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan (R1 to
 R7), the first whole circuit was reviewed from its netlists and waveforms (R8 to R11), and the revised plan
 once more (Q1 to Q5). The plan beyond the specification was reviewed last (S1 to S9), and the energy
-rows S1, S2, S7 and S8 are in the table. Each finding came with a failing case. The last column names the bench or test that
+rows S1, S2, S7 and S8 are in the table. The energy work's second round was reviewed before the low-energy
+amplifier landed, and its rows T1, T2, T4, T6 and T7 are in the table. Each finding came with a failing case. The last column names the bench or test that
 covers the finding in this project.
 
 .. list-table::
@@ -175,6 +176,43 @@ covers the finding in this project.
      - The discharge was not limited to the selected group. All sixteen bitlines are emptied every read,
        so no bitline carries charge from an earlier read and the case does not arise.
      - not needed while every bitline is discharged each read
+   * - T1
+     - The low-energy amplifier stopped the read bench with "timestep too small" inside its decision, and a
+       replay of one amplifier on a block deck never stopped, so a cure found there proves nothing.
+     - serious
+     - The stops were reproduced on the macro's own read deck at ff_hot and tt and taken apart on scratch
+       copies of it (doc/failures.rst). No circuit cause was found, and the dout bridges, Newton's iteration
+       limit and the truncation tolerance were ruled out. The decks in which the amplifiers decide cap the
+       step at 100 ps.
+     - ``read`` at every corner and 30 mismatch samples in CI; the ff_hot and tt reads that had stopped run
+       to their end
+   * - T2
+     - Inner nodes joined instead of grounded sit near abs(Vtp) in reset, so the input gates take charge
+       that the stubs and the dummies' copies do not.
+     - serious
+     - The inner nodes and the latch outputs are cleared to VSS in reset, as the copies are biased.
+     - ``units`` and ``share`` at five corners, ``make crossings``
+   * - T4
+     - A solver setting judged by "figures unchanged within a few tenths of a percent" can reject a more
+       accurate run or hide a circuit fault.
+     - serious
+     - Circuit causes were checked first, and the cap was compared in each row's unit at its bench's
+       resolution, with margins read from the capped run.
+     - the before-and-after table in doc/failures.rst
+   * - T6
+     - The weak tails slow the decision at ss_cold, and dout must settle before the clk edge at which
+       rom_cal samples it, 0.5 ns before the next pchg.
+     - moderate
+     - The read bench prints sample_margin_ns, from dout at 90% or 10% to that clk edge, worst over the
+       64 words.
+     - ``read`` at every corner in CI, and at ss_hot (ss, 1.08 V, 105 C) by hand
+   * - T7
+     - A mismatch sample took 7.3 CPU minutes against a 10-minute time-out, and a loaded machine timed out 8
+       of 30.
+     - moderate
+     - Time-outs are about 2.5 times the measured CPU minutes: mismatch 20, share 18, retain 13, read 45.
+       A time-out gates no figure, so no row is eased.
+     - the clean-clone ``.ci/run``
 
 Read energy
 -----------
@@ -293,77 +331,109 @@ wire.
    weak 0.15/0.25 um PMOS, the latch devices 0.4/0.2 um PMOS and 0.3/0.3 um NMOS, the clear devices
    minimum, and one device joined the inner nodes instead of grounding them. The weak tail gives the
    inputs more time to integrate, so the offset fell while the decision at ss_cold grew from 1.4 to 2.4 ns.
+#. Amplifiers, landed. The same sizes with the inner nodes cleared to VSS (T2), latch output inverters of
+   0.15/0.3 um, and 4 fF of estimated wire (20 um) on each of the chain's track and reset lines. Every
+   transient deck in which the amplifiers decide caps the step at 100 ps (T1, doc/failures.rst).
 
 .. list-table:: Energy by block after each step, tt, fJ a read (charge-sharing / full-swing)
    :header-rows: 1
-   :widths: 24 15 15 15 15 16
+   :widths: 20 13 13 13 13 14 14
 
    * - Block
      - Baseline
      - 1. Phase lines
      - 2. Dummies
      - 3. Amplifiers (not kept)
+     - 4. Amplifiers (landed)
      - Budget (charge-sharing)
    * - Amplifiers
      - 218.9 / 208.3
      - 218.4 / 206.9
      - 218.5 / 206.9
      - 119.5 / 120.5
+     - 123.3 / 122.4
      - 130
    * - Phase buffers and switch gates
      - 211.9 / 156.0
      - 175.3 / 127.8
      - 173.0 / 121.1
      - 165.2 / 113.4
+     - 167.1 / 115.4
      - 130
    * - Dummies
      - 23.3 / 0.1
      - 23.1 / 0.0
      - -0.7 / 0.0
      - -0.6 / 0.1
+     - -0.1 / 0.0
      - 15
    * - Wordline path
      - 38.5 / 37.9
      - 47.4 / 47.5
      - 47.4 / 47.6
      - 47.4 / 47.6
+     - 47.4 / 47.7
      - 35
    * - Column path
      - 2.8 / 2.7
      - 2.8 / 2.8
      - 2.8 / 2.9
      - 2.8 / 2.9
+     - 2.8 / 3.1
      - 3
    * - Bitlines (vpre)
      - 65.1 / 142.6
      - 66.0 / 142.4
      - 64.8 / 142.9
      - 66.3 / 140.4
+     - 67.1 / 143.5
      - 65
    * - Total, rom_core
      - 560.5 / 547.5
      - 532.9 / 527.4
      - 505.7 / 521.4
      - 400.6 / 424.9
+     - 407.7 / 431.9
      - 400
    * - Ratio (stretch row)
      - 102.4%
      - 101.1%
      - 97.0%
      - 94.3%
+     - 94.4%
      -
 
 A dummy whose share gate is held low draws a little charge back through its gate as the bus moves, so the
-dummies' figure is slightly negative. The macro keeps steps 1 and 2, so rom_core's read takes 505.7 fJ at
-tt and the read_energy row (0.40 pJ) stays in signoff/pending with that figure.
+dummies' figure is slightly negative. Steps 1, 2 and 4 are in the macro. Step 4's column comes from
+``signoff sim signoff/rom.toml energy --corner tt`` on the extracted array: rom_core's read takes
+407.7 fJ at tt, so the read_energy row (0.40 pJ) stays in signoff/pending with that figure until the phase
+lines and the wordline path are cut. At ss_cold the same bench gives 316.0 fJ, amplifiers 92.0 fJ.
 
-The first cut of step 3 met the offset rows with margin (100 samples: 6.4 mV at tt, 8.5 mV at ff_hot and at
-ff_passive_wcs, against 7.05, 9.98 and 10.7 mV before), but it was not kept. With it, the read bench at
-ff_hot stopped with "timestep too small" 12.8 ns into a read, and a later cut, which grounded the inner
-nodes again so that the inputs sit in reset as their stubs and the dummies' copies do, stopped the read and
-share benches at ss_cold 13.7 ns into a read. Both stops fall in the amplifier's decision window, after sae.
-The same cut with a smaller p_sae driver read 403.8 fJ. The noise deck also gave the weak tails too little
-time (3 ns of transient against a 2.4 ns decision at ss_cold). doc/failures.rst has the note.
+The amplifiers read 123.3 fJ against their budget of 120 fJ. A scratch deck of rom_sa alone at tt (sae from a
+kit buffer, ideal inputs at 0 V and a 0.17 V reference, every amplifier reading '0') splits them by supply
+as below. It reads 105.5 fJ in all, less than the energy bench, because its inputs are ideal sources.
+
+.. list-table:: rom_sa by supply, tt, scratch deck of the block alone
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Devices on the supply
+     - fJ a read
+   * - tails, inputs and latches (four)
+     - 50.0
+   * - sae chain: track and reset with their 4 fF wires, the isolation and clear gates, four tail gates
+     - 39.0
+   * - gate capacitors of the isolated inputs
+     - 9.2
+   * - latch output inverters, SR latches and output buffers (four)
+     - 7.2
+
+The two chain wires alone take 11.8 fJ of the chain's share (the same deck with them removed). Shrinking
+the latch output inverters from 0.3/0.45 um to 0.15/0.3 um took 4 fJ from the block. Smaller SR latch
+and chain pull-ups would take about 2 fJ more, and were not made.
+
+The first cut of step 3 met the offset rows with margin but stopped the read bench with "timestep too
+small" in the decision window. Its cause and the 100 ps step cap are in doc/failures.rst.
 
 The stretch row stays out of reach at 16 rows. Its ratio is (P_cs + B_cs) / (P_fs + B_fs), with P the
 periphery and B the bitlines. The charge-sharing read still switches p_cs, dis and the joined dummies'
@@ -448,9 +518,9 @@ Crossing corners
 The ranges of the specification allow crossings of process, supply, temperature and passives beyond the five
 sign-off corners. ``make crossings`` runs each bench below with ``signoff sim`` at four such crossings and at
 ss_cold, one bench and corner at a time on one core, and lists the figures and CPU time of each run. The
-figures below are from that target at the revision that doubled the amplifier inputs. The array, units,
+figures below are from that target with the low-energy amplifier and the 100 ps step cap. The array, units,
 share and decode benches simulate the extracted layout of the array with schematic periphery, and the offset
-bench simulates the schematic amplifier alone. The offset bench takes 20 samples with fixed seeds, against
+bench simulates the schematic amplifiers alone. The offset bench takes 20 samples with fixed seeds, against
 the 100 of its row, and the share bench runs only at the two passive crossings. These corners stay outside
 CI.
 
@@ -465,34 +535,34 @@ CI.
      - ss_passive_bcs: ss, 1.08 V, -40 C, bcs
      - ff_passive_wcs: ff, 1.32 V, 105 C, wcs
    * - ``units``
-     - c_dummy_ff = 31.81, c_unit_ff = 32.36, V_CS 3.3% below ideal
-     - c_dummy_ff = 31.54, c_unit_ff = 32.05, V_CS 2.0% below ideal
-     - c_dummy_ff = 32.46, c_unit_ff = 32.23, V_CS 1.4% below ideal
-     - c_dummy_ff = 31.34, c_unit_ff = 32.36, V_CS 4.3% below ideal
-     - c_dummy_ff = 31.22, c_unit_ff = 31.22, V_CS 0.6% below ideal
+     - c_dummy_ff = 31.08, c_unit_ff = 32.19, V_CS 5.3% below ideal
+     - c_dummy_ff = 31.80, c_unit_ff = 32.33, V_CS 4.0% below ideal
+     - c_dummy_ff = 32.29, c_unit_ff = 32.63, V_CS 3.3% below ideal
+     - c_dummy_ff = 30.63, c_unit_ff = 32.20, V_CS 6.4% below ideal
+     - c_dummy_ff = 31.08, c_unit_ff = 31.07, V_CS 2.6% below ideal
    * - ``share``
      - not run
      - not run
      - not run
-     - vcs_error_pct = 2.52, vref_error_mv = 5.06
-     - vcs_error_pct = 3.81, vref_error_mv = 5.69
+     - vcs_error_pct = 4.78, vref_error_mv = 4.94
+     - vcs_error_pct = 2.07, vref_error_mv = 5.97
    * - ``decode``
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.328, wl_fall_ns = 0.275, zero_ns = 0.497,
-       wldrv_pj = 0.057, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.225, wl_fall_ns = 0.184, zero_ns = 0.363,
-       wldrv_pj = 0.068, colmux_pj = 0.025
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.329, wl_fall_ns = 0.269, zero_ns = 0.506,
-       wldrv_pj = 0.057, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.328, wl_fall_ns = 0.275, zero_ns = 0.497,
-       wldrv_pj = 0.057, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.162, wl_fall_ns = 0.125, zero_ns = 0.273,
-       wldrv_pj = 0.101, colmux_pj = 0.038
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.370, wl_fall_ns = 0.323, zero_ns = 0.539,
+       wldrv_pj = 0.062, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.264, wl_fall_ns = 0.199, zero_ns = 0.400,
+       wldrv_pj = 0.071, colmux_pj = 0.025
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.379, wl_fall_ns = 0.312, zero_ns = 0.553,
+       wldrv_pj = 0.063, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.370, wl_fall_ns = 0.323, zero_ns = 0.539,
+       wldrv_pj = 0.062, colmux_pj = 0.023
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.183, wl_fall_ns = 0.142, zero_ns = 0.297,
+       wldrv_pj = 0.107, colmux_pj = 0.038
    * - ``offset``
-     - sigma 5.99 mV
-     - sigma 9.41 mV
-     - sigma 7.30 mV
-     - sigma 6.08 mV (one sample taken at its undecided trip point)
-     - sigma 10.7 mV
+     - sigma 5.85 mV, decision 2.28 to 2.49 ns
+     - sigma 7.65 mV, decision 1.30 to 1.37 ns
+     - sigma 6.57 mV, decision 2.09 to 2.25 ns
+     - sigma 5.83 mV, decision 2.27 to 2.48 ns
+     - sigma 8.17 mV, decision 0.95 to 0.99 ns
    * - ``array``
      - kept_pct = 100.0
      - kept_pct = 96.4
@@ -500,9 +570,12 @@ CI.
      - kept_pct = 100.0
      - kept_pct = 96.8
 
-These crossings have not been run again since the phase lines and the dummies were redesigned for energy.
-The amplifier is unchanged, so the offset figures stand. The units, share, decode and array figures are
-those of the earlier revision.
+The offset bench's decision time runs from sae to dout at 90% with a full V_CS/2 input. Against the figures
+of the earlier amplifier, the offset sigma fell at the fast crossings (9.41 to 7.65 mV at ff_low_hot, 10.7
+to 8.17 mV at ff_passive_wcs), and V_CS moved about 2 points lower in the units bench, most of it from the
+dummy redesign. The share bench at the two passive crossings and the read bench at ss_hot
+(``signoff sim benches/crossings.toml read --corner ss_hot``: 0 misread words, access 4.72 ns, dout 5.77 ns
+before the clk edge that samples it, 18.1 uW) meet every row.
 
 The decode bench holds no kit resistor or capacitor, only extracted and ideal wire capacitance, so it gives
 the same figures at ss_cold and ss_passive_bcs. Every row that these benches carry is met at every crossing.

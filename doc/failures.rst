@@ -186,14 +186,92 @@ about 12 fJ a read in the wordline path.
 Weak-tail amplifier lost its time step
 --------------------------------------
 
-The low-energy amplifier of the energy work (one sae timing chain, 0.15/0.25 um tails, small latch devices)
-cut the four amplifiers from 218.9 to 119.5 fJ a read at tt, with offset sigmas of 6.4 mV at tt and 8.5 mV
-at ff_hot. On a scratch merge the read bench at ff_hot stopped with "timestep too small" at 1.053 us, 12.8
-ns into a read, and with its inner nodes grounded again the read and share benches at ss_cold stopped at
-0.254 us, 13.7 ns into a read. Both stops lie in the decision window after sae, where only the amplifiers
-move. The noise deck's 3 ns transient was also too short for its 2.4 ns decision at ss_cold. The cause of
-the stops was not found in the session, so the macro keeps the amplifier that is signed off, and the
-read_energy row stays in signoff/pending.
+The low-energy amplifier (four amplifiers on one sae chain, 0.15/0.25 um tails, 0.4/0.2 um latch PMOS,
+0.3/0.3 um latch NMOS, minimum clear devices, inner nodes cleared to VSS) stopped the read bench with
+"timestep too small". With the default step limit of ``tran 1n`` the read at ff_hot stopped at 872.901 ns,
+0.90 ns after sae in cycle 43, and the read at tt stopped at 712.968 ns, 0.97 ns after sae, once the latch
+output inverters were shrunk. The read and share benches at ss_cold ran to their end. Each stop is
+repeatable to the picosecond.
+
+The accepted steps grew from 28 ps to 168 ps while all four latches regenerated, and the step after the
+last accepted point failed down to 1.25e-21 s (Newton failed at the minimum step of 1e-20 s). Scratch copies
+of the ff_hot read deck, each changed in one thing, gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change to the ff_hot read deck
+     - Result
+   * - none
+     - stop at 872.901 ns, "cause unrecorded"
+   * - rom_cal's dout inputs held at VDD after cal_done, so no bridge event falls in a decision
+     - stop at 872.901 ns on the same time points, "trouble with node pchg"
+   * - Newton iteration limit itl4 raised from 10 to 50
+     - stop at 872.901 ns
+   * - truncation tolerance trtol lowered from 7 to 1
+     - the same time points and the same stop, so truncation error did not set these steps
+   * - step limit 50 ps
+     - runs through; the latch outputs lie within 12 mV of the points that the uncapped run accepted
+   * - step limit 100 ps
+     - runs to the end, 0 misread words, access 3.53 ns, 13.9 CPU minutes
+
+No circuit cause was found. Through the decision the tail, both inner nodes and both latch outputs are
+driven, and the input gates float by design on their 2.5 fF capacitors (at ff_hot they rise from 0 to about
+0.6 V). As track falls, the clear devices' gate charge pulls the latch nodes to -30 mV. They are back at 0 V as
+the tails turn on, 0.35 ns before the stop. The chain holds the ordering on both edges: the
+tails are off (reset above 1.3 V) before track rises and the clear devices turn on. Between reads the tail
+node is left with no path to a supply and settles near |Vtp| above the grounded gates, the same every
+read. The stop is therefore a failure of the simulator's step control after a long step across a
+regenerating latch, neither in the dout bridges nor in Newton's iteration limit. The transient decks in which the
+amplifiers decide (read, read_below, mismatch, share, energy, retain and the retain leak case) now cap the
+step at 100 ps. The model bench's core deck and the units and decode decks already ran at a 100 to 200 ps
+step.
+
+The cap was judged in each figure's own unit at the bench's resolution. Each pair below is one
+``signoff sim`` run without the cap and one with it, on the extracted array with schematic periphery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench and corner
+     - No cap (``tran 1n``)
+     - 100 ps cap
+     - 50 ps cap
+   * - read, tt
+     - stopped at 712.968 ns
+     - 0 misread, access 3.806 ns, margin to the sampling edge 6.69 ns, 22.90 uW, 13.6 CPU minutes
+     - not run
+   * - read, ss_cold
+     - 0 misread, access 4.583 ns, margin 5.913 ns, 17.67 uW, 11.6 CPU minutes
+     - 0 misread, access 4.613 ns, margin 5.883 ns, 17.79 uW, 13.1 CPU minutes
+     - 0 misread, access 4.609 ns, margin 5.889 ns, 17.83 uW, 15.6 CPU minutes
+   * - share, tt
+     - V_CS 1.86%, V_REF 5.40 mV, kick 34.1 mV
+     - V_CS 1.88%, V_REF 5.47 mV, kick 34.0 mV
+     - not run
+   * - share, ss_cold
+     - V_CS 3.54%, V_REF 7.18 mV, kick 28.1 mV
+     - V_CS 3.82%, V_REF 7.12 mV, kick 27.6 mV
+     - not run
+   * - energy, tt
+     - 403.7 fJ, amplifiers 120.8 fJ
+     - 407.7 fJ, amplifiers 123.3 fJ
+     - not run
+   * - energy, ss_cold
+     - 313.1 fJ, amplifiers 90.5 fJ
+     - 316.0 fJ, amplifiers 92.0 fJ
+     - not run
+   * - model, tt and ss_cold
+     - its core deck already runs at a 0.1 ns step: model_vcs 5.66% and 6.00%
+     - the same deck
+     - not run
+
+At ss_cold the uncapped read moves the access time by 30 ps against the capped runs, which agree within
+4 ps, and V_CS by 0.28 points of a percentage. The energy bench gains 1% with the cap, most of it in the
+amplifiers' decision current. The 100 ps cap costs 1.13 times the CPU time of the read, and 50 ps 1.34
+times. The margins in the datasheet are read from the capped runs.
 
 Energy bench over its time limit
 --------------------------------

@@ -57,7 +57,7 @@ Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p
 Cw_p_eval p_eval VSS 6f $ 30 um at 0.2 fF/um
 
 * Sense enable for four amplifiers
-Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ four amplifiers' first inverters (3 um) and 6 fF of wire
+Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ the amplifiers' sae chain (1.2 um of gate) and 6 fF of wire
 Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ twice the NMOS for equal edges
 Cw_p_sae p_sae VSS 6f $ 30 um at 0.2 fF/um
 

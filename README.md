@@ -24,26 +24,28 @@ four-input sense amplifier.
  fs_test, vpre ────┼──────►└──────────┘        └────┬─────┘  └────────────┬────────────┘
                    │                          vh, vl (V_REF)         sn[3:0]
                    │                      ┌─────────▼──────────────────────▼─┐
-                   └──────── dout[3:0] ───│ rom_sa x4: isolation, latch, SR  │
+                   └──────── dout[3:0] ───│ rom_sa: 4 latches, one sae chain │
                                           └──────────────────────────────────┘
 ```
 
 ## Headline results
 
-The circuit figures come from the extracted array with the periphery as schematics. The reads, access,
-power, V_CS and V_REF are from the clean-clone CI run of `signoff run signoff/rom.toml` at commit c118301,
-which had printed those benches' figures at the time of writing. The other runs are named in the table.
+The circuit figures come from the extracted array with the periphery as schematics, from single
+`signoff sim signoff/rom.toml BENCH --corner CORNER` runs of the design with the low-energy amplifier and
+the 100 ps step cap. The clean-clone CI run of the same design, named in the datasheet, holds every row at
+all five corners.
 
 | Result | Figure | Where and how |
 |---|---|---|
-| Reads | 0 misread words of 64, K = 2 | every corner, read bench, extracted array |
-| Access, eval to dout at 90% | 4.01 ns worst, 3.35 ns at tt (limit 6 ns) | ss_cold, read bench, extracted array |
-| V_CS against K/(M+1+K)·VDD | 3.5% worst of tt, ss_cold and ff_hot (limit 12%) | ss_cold, share bench, extracted array |
-| abs(V_REF - V_CS/2) | 6.8 mV worst of tt, ss_cold and ff_hot (limit 25 mV) | ss_cold, share bench, extracted array |
-| Amplifier offset sigma, 100 samples | 7.05 mV (limit 12 mV) | tt, offset bench, schematic, from the earlier CI run, since rom_sa is unchanged |
-| Supply power, all 64 words at 50 MHz | 27.9 uW, rom_core alone (goal 20 uW, not met) | tt, read bench, extracted array |
-| Read energy, word 0x0 | 505.7 fJ, rom_core alone (goal 400 fJ, not met) | tt, `signoff sim` energy bench, extracted array |
-| Model against the transistors on V_CS | 5.7% at tt (limit 10%) | tt, `signoff sim` model bench, model and extracted array |
+| Reads | 0 misread words of 64, K = 2 | tt and ss_cold, read bench, extracted array |
+| Access, eval to dout at 90% | 4.61 ns at ss_cold, 3.81 ns at tt (limit 6 ns) | read bench, extracted array |
+| dout settled before the clk edge that samples it | 5.88 ns at ss_cold, 5.77 ns at ss 1.08 V 105 C | read bench, extracted array |
+| V_CS against K/(M+1+K)·VDD | 3.8% at ss_cold, 1.9% at tt (limit 12%) | share bench, extracted array |
+| abs(V_REF - V_CS/2) | 7.1 mV at ss_cold, 5.5 mV at tt (limit 25 mV) | share bench, extracted array |
+| Amplifier offset sigma, 100 samples | 5.63 mV at tt (limit 12 mV) | offset bench, schematic, `make sa-records` |
+| Supply power, all 64 words at 50 MHz | 22.9 uW, rom_core alone (goal 20 uW, not met) | tt, read bench, extracted array |
+| Read energy, word 0x0 | 407.7 fJ, rom_core alone (goal 400 fJ, not met) | tt, energy bench, extracted array |
+| Model against the transistors on V_CS | 5.7% at tt (limit 10%) | tt, model bench, model and extracted array |
 
 ## Datasheet
 
@@ -99,34 +101,37 @@ any other code. The read of every word holds only for the code it was run with, 
 
 `.ci/run` prints the time of each configuration and of the whole run, which must stay under 60 minutes
 on 8 cores. The table gives the CPU minutes of one `signoff sim` run of each bench, measured with
-/usr/bin/time while other runs shared the machine, and the runs that CI makes of it. Each planted fault
+/usr/bin/time or from the process's CPU time while other runs shared the machine, and the runs that CI makes of it. Each planted fault
 reruns only the row that must catch it: the column fault the decode bench, the dummy fault the model bench
 at every corner, the guard-step fault the logic bench, and the layout fault LVS alone.
 
 | Bench | CPU minutes a run | Measured at | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|
-| read | 14.5 | sf_hot and fs_cold | 5 corners | 73 |
-| mismatch | 7.3 a sample | tt, 30 samples 5 at a time | 30 samples at tt | 220 |
-| share | 6.0 to 7.0 | tt, ff_hot, sf_hot, fs_cold | 5 corners | 33 |
+| read | 13.1 to 13.6 | tt and ss_cold | 5 corners | 68 |
+| mismatch | 6.2 a sample | tt, 2 samples | 30 samples at tt | 187 |
+| share | 5.8 to 6.7 | tt, ss_cold and the passive crossings | 5 corners | 32 |
 | model | 2.5 | tt, ss_cold | 5 corners and the planted dummy fault | 25 |
-| energy | 7.4 | tt | 1 | 7 |
-| retain | 4.4 | ff_hot | 1 | 4 |
-| offset | 0.1 a sample | crossings, 20 samples | 100 samples at tt | 10 |
+| energy | 7.3 | tt | 1 | 7 |
+| retain | 4.6 | ff_hot | 1 | 5 |
+| offset | 0.22 a sample | ss_cold, 100 samples | 100 samples at tt | 22 |
 | decode | 0.9 | crossings | 5 corners and the planted column fault | 5 |
-| array | 0.4 | ff_hot | 1 | 0.4 |
+| array | 0.3 | crossings | 1 | 0.3 |
 | logic | under 0.1 | none | 1 and the planted guard-step fault | 0.2 |
 | flow | 1.1 (55 s wall on 2 threads) | none | 1 | 1.1 |
-| units, read_below, retain_leak, sa_noise | 0.6, 14, 5, under 0.1 | tt, ff_hot and crossings | none | 0 |
+| units, read_below, retain_leak, sa_noise | 0.5, 14, 5, under 0.1 | tt, crossings | none | 0 |
 
-That is about 380 CPU minutes, or 48 minutes on 8 cores if the runs were packed perfectly. The crossing
-runs (`make crossings`) take about 70 CPU minutes and stay outside CI.
+That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The read, share,
+mismatch, energy and retain decks cap the transient step at 100 ps (doc/failures.rst), which costs about
+1.13 times the CPU time of the uncapped read. Each bench's time-out in signoff/rom.toml is at least 2.5 times
+its CPU minutes, so that a loaded machine does not end a run. The crossing runs (`make crossings`) take
+about 75 CPU minutes and stay outside CI.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | code/ | the ROM contents, rom.hex (64 lines of one hex digit, address 0 first) |
-| spice/ | one subcircuit a file: rom_wldrv, rom_colmux, rom_share, rom_dummy, rom_sa and rom_core |
+| spice/ | one block a file: rom_wldrv, rom_colmux, rom_share, rom_dummy, rom_sa (the four amplifiers) and rom_core |
 | scripts/ | rom_array.py, the code reader and array netlist writer (build/rom_array.spice) |
 | layout/ | rom_array.py, the klayout.db script that draws the array from the code, and rom_array_png.py |
 | rtl/ | rom_cal.sv, the start-up search and address mux |
