@@ -309,11 +309,12 @@ Power and energy
 ----------------
 
 The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads
-every word of the code (27.9 uW at tt in the clean-clone CI run of commit c118301, against 30.7 uW before
-the energy work), and the energy bench the energy of one read of the word with the most '0' bits
-(0x0 in code/rom.hex) at the calibrated K, with each block on its own supply ammeter
-(benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at 50 MHz (flow bench, typical Liberty
-corner, with the controller reading a random word every cycle), about 170 fJ a read, as a line of its own.
+every word of the code (22.9 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` on this revision,
+against 27.9 uW before the low-energy amplifier and 30.7 uW before the energy work), and the energy bench
+the energy of one read of the word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, with
+each block on its own supply ammeter (benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at
+50 MHz (flow bench, typical Liberty corner, with the controller reading a random word every cycle), about
+170 fJ a read, as a line of its own.
 
 .. list-table:: rom_core's energy per read by block, tt, extracted array (energy bench)
    :header-rows: 1
@@ -323,30 +324,30 @@ corner, with the controller reading a random word every cycle), about 170 fJ a r
      - Charge-sharing read (fJ)
      - Full-swing read (fJ)
    * - Array and bitlines (vpre)
-     - 64.8
-     - 142.9
+     - 67.1
+     - 143.5
    * - Dummies (enables and share gates)
-     - -0.7
+     - -0.1
      - 0.0
    * - Wordline path
      - 47.4
-     - 47.6
+     - 47.7
    * - Column path
      - 2.8
-     - 2.9
+     - 3.1
    * - Phase buffers and switch gates
-     - 173.0
-     - 121.1
+     - 167.1
+     - 115.4
    * - Amplifiers
-     - 218.5
-     - 206.9
+     - 123.3
+     - 122.4
    * - Total, rom_core
-     - 505.7
-     - 521.4
+     - 407.7
+     - 431.9
 
 A dummy that is not joined holds its share gate low and hands a little charge back as the bus moves,
-so its figure is slightly negative. The energy bench at the five corners, run by hand with ``signoff sim
-signoff/rom.toml energy --corner C`` on the design of this revision:
+so its figure is slightly negative. The energy bench by corner, run by hand with ``signoff sim
+signoff/rom.toml energy --corner C`` on this revision:
 
 .. list-table:: rom_core's charge-sharing read by corner (energy bench, extracted array), fJ
    :header-rows: 1
@@ -361,57 +362,32 @@ signoff/rom.toml energy --corner C`` on the design of this revision:
      - Bitlines
      - Wordline
    * - tt
-     - 505.7
-     - 521.4
-     - 97.0%
-     - 218.5
-     - 173.0
-     - 64.8
+     - 407.7
+     - 431.9
+     - 94.4%
+     - 123.3
+     - 167.1
+     - 67.1
      - 47.4
    * - ss_cold
-     - 391.0
-     - 392.7
-     - 99.6%
-     - 164.9
-     - 136.8
-     - 52.4
-     - 35.8
-   * - ff_hot
-     - 684.4
-     - 714.6
-     - 95.8%
-     - 308.2
-     - 218.2
-     - 81.5
-     - 70.2
-   * - sf_hot
-     - 415.7
-     - 428.6
-     - 97.0%
-     - 179.9
-     - 139.4
-     - 53.5
-     - 40.8
-   * - fs_cold
-     - 400.9
-     - 410.8
-     - 97.6%
-     - 170.3
-     - 139.5
-     - 52.1
-     - 37.9
+     - 316.0
+     - 322.2
+     - 98.1%
+     - 92.0
+     - 132.5
+     - 53.7
+     - 35.9
+ENERGY_ROWS
+The energy work has three steps in the macro: the sixteen row gates share one eval footer, dis and p_cs are
+single NOR stages, only the K joined dummies switch their share and precharge gates, and the four
+amplifiers share one sae chain with weak tails and small latch devices. This took rom_core's read from
+560.5 to 407.7 fJ at tt. The read_energy row (0.40 pJ at tt) is not met and stands in signoff/pending. The
+phase lines are now the largest block (doc/design_review.rst, "Read energy").
 
-The phase lines and the dummies were redesigned for energy: the sixteen row gates share one eval footer,
-dis and p_cs are single NOR stages, and only the K joined dummies switch their share and precharge gates.
-This took rom_core's read from 560.5 to 505.7 fJ at tt. The read_energy row (0.40 pJ at tt) is not met and
-stands in signoff/pending. The amplifiers are now the largest block. A low-energy amplifier cut them to
-119.5 fJ, but its transient lost its time step at ss_cold and ff_hot, so it is not in the macro
-(doc/design_review.rst, "Read energy", and doc/failures.rst).
-
-The charge-sharing read still takes 97% of the full-swing read. The bitlines take 45% of their full-swing
-energy, but the periphery, which both modes pay, is 87% of a read. The stretch row is out of reach at 16
-rows, and the design review gives the arithmetic. doc/energy_by_block.png plots the baseline split of the
-first energy bench (model/plots.py) and was not redrawn for this revision.
+The charge-sharing read still takes 94% of the full-swing read. The bitlines take 47% of their full-swing
+energy, but the periphery, which both modes pay, is 84% of a read. The stretch row is out of reach at 16
+rows, and the design review gives the arithmetic. doc/energy_by_block.png plots the split of this
+revision's energy bench at tt (model/plots.py, from ``make plots``).
 
 .. image:: energy_by_block.png
 
@@ -578,7 +554,7 @@ Read-fail probability
 
 model/read_fail.py takes the model's V_CS at each K and corner, the model's reference error, the offset
 sigma and noise of the amplifier record, and the '1' loss of the retain bench at ff_hot, where the cells
-leak most (none: the node rises 11 mV). Each amplifier's offset is fixed for a part and the noise is drawn
+leak most (none: the node rises 10 mV). Each amplifier's offset is fixed for a part and the noise is drawn
 again at every read, and the two add as Gaussians. A word of the code misreads where an amplifier's offset
 reaches the smallest '1' or '0' margin over every word that it reads. The record is
 model/records/read_fail.csv (``make records``).
@@ -594,37 +570,37 @@ model/records/read_fail.csv (``make records``).
      - Fail at K = 2
      - Calibrated K
    * - tt
-     - 7.27
+     - 5.91
      - 0.199
-     - 2.9e-36
-     - 1.6e-101
+     - 2.5e-54
+     - below 1e-100
      - 2
    * - ss_cold
-     - 5.13
-     - 0.177
-     - 4.3e-56
+     - 4.68
+     - 0.178
+     - 3.2e-67
      - below 1e-100
      - 2
    * - ff_hot
-     - 10.13
-     - 0.220
-     - 1.1e-23
-     - below 1e-50
+     - 7.74
+     - 0.221
+     - 7.7e-40
+     - below 1e-100
      - 2
    * - sf_hot
-     - 7.91
+     - 6.81
      - 0.180
-     - 1.5e-25
+     - 3.7e-34
      - below 1e-50
      - 2
    * - fs_cold
-     - 5.59
+     - 4.85
      - 0.177
-     - 7.9e-48
+     - 2.3e-63
      - below 1e-100
      - 2
 
-Even at K = 1 the smallest margin is about 10 sigma (ff_hot), so the probability falls far below any
+Even at K = 1 the smallest margin is about 12 sigma (sf_hot), so the probability falls far below any
 figure that a Gaussian tail can vouch for. The useful reading is the margin in sigma, and that every
 K from 1 up reads.
 
