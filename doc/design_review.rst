@@ -448,7 +448,7 @@ Recorded runs
 -------------
 
 The runs below were made with ``signoff sim signoff/rom.toml BENCH --corner CORNER`` on the extracted array
-with schematic periphery, at the revision that doubled the amplifier inputs. Q1 and Q3 were run at the revision that added the model. They are kept here because
+with schematic periphery, at the revision that doubled the amplifier inputs. Q1 and Q3 were run at the revision that added the model. The T rows were run at the revision that landed the low-energy amplifier. They are kept here because
 they are longer than CI allows, because their benches carry no row, or because they use a second code.
 
 .. list-table::
@@ -511,6 +511,18 @@ they are longer than CI allows, because their benches carry no row, or because t
        inputs of that time (0.8 um)
      - dummy 24.3 fF against 27.3 fF, 11% short where Q5 found 25% without the precharge, and V_CS 9.3% low.
        The 1.25 um trim closes the rest.
+   * - T1
+     - ``read`` at ff_hot and tt without the step cap, with the low-energy amplifier; scratch copies of the
+       ff_hot deck with one change each (doc/failures.rst)
+     - stops at 872.901 ns (ff_hot) and 712.968 ns (tt), each about 0.9 ns after sae; with a 100 ps cap the
+       ff_hot read gives 0 misread words and access 3.53 ns
+   * - T4
+     - ``read``, ``share`` and ``energy`` at tt and ss_cold, with and without the cap
+     - the table in doc/failures.rst; the largest moves are 30 ps of access time and 0.28 points of V_CS at
+       ss_cold
+   * - T6
+     - ``read`` at ss_cold, and at ss_hot through benches/crossings.toml
+     - sample_margin_ns = 5.88 at ss_cold and 5.77 at ss_hot, access 4.61 and 4.72 ns
 
 Crossing corners
 ----------------
