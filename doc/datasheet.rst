@@ -155,8 +155,8 @@ A read takes one 20 ns cycle. The bench sources give every phase 50 ps edges thr
        compares its sense node with V_REF. The SR latch holds the result on dout. As sae falls, the tails
        turn off before the latches and inner nodes are cleared.
 
-doc/read_waveform.png shows one read at ss_cold and K = 2 (model/plots.py, from the model bench's core run
-in ``make records``).
+doc/read_waveform.png shows one read at ss_cold and K = 2 with the low-energy amplifier (model/plots.py, from
+the model bench's core run in ``make records`` on this revision).
 
 .. image:: read_waveform.png
 
@@ -234,22 +234,22 @@ from standard cells with extracted wires.
      - mismatch bench, extracted array
    * - Access time, eval to 90% (access_time)
      - 6 ns
-     - 3.99 ns worst, 3.34 ns at tt
+     - 4.61 ns worst, 3.81 ns at tt
      - ss_cold
      - read bench, extracted array
    * - V_CS against K/(M+1+K)·VDD (vcs_error)
      - 12%
-     - 2.8% worst, 1.4% at tt
-     - ff_hot
+     - 3.8% worst, 1.9% at tt
+     - ss_cold
      - share bench, extracted array
    * - abs(V_REF - V_CS/2) (vref_error)
      - 25 mV
-     - 7.3 mV worst, 5.4 mV at tt
+     - 7.1 mV worst, 5.5 mV at tt
      - ss_cold
      - share bench, extracted array
    * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
      - 12 mV
-     - 7.05 mV
+     - 5.63 mV
      - tt
      - offset bench, schematic
    * - A '1' kept through 10 ns of evaluate (one_retention)
@@ -259,17 +259,27 @@ from standard cells with extracted wires.
      - retain bench, extracted array
    * - Supply power at 50 MHz (supply_power)
      - 50 uW
-     - 30.7 uW
+     - 22.9 uW
      - tt
      - read bench, extracted array
    * - Read energy against a full-swing read (read_energy_ratio, stretch)
      - 50%
-     - 102.4%, missed
+     - 94.4%, missed
      - tt
      - energy bench, extracted array
+   * - rom_core's read energy, word 0x0 (read_energy)
+     - 0.40 pJ
+     - 0.408 pJ, missed, pending
+     - tt
+     - energy bench, extracted array
+   * - dout settled before the clk edge that samples it (printed, no row)
+     - above 0
+     - 5.88 ns least, 6.69 ns at tt
+     - ss_cold
+     - read bench, extracted array
    * - Model against the transistors on V_CS, K = 1 to 7 (model_vcs)
      - 10%
-     - 5.3% worst, 2.2% at tt
+     - 6.0% worst, 5.7% at tt
      - ss_cold
      - model bench: model, and the extracted array
    * - Wordline and column select faults (column_decode)
@@ -303,7 +313,8 @@ from standard cells with extracted wires.
      - ff_hot
      - array bench, extracted array
 
-The read energy row is a stretch row and is missed. The next section gives the reason.
+The read energy stretch row and the read_energy row are missed, and read_energy stands in signoff/pending. The
+next section gives the reasons.
 
 Power and energy
 ----------------
@@ -377,7 +388,31 @@ signoff/rom.toml energy --corner C`` on this revision:
      - 132.5
      - 53.7
      - 35.9
-ENERGY_ROWS
+   * - ff_hot
+     - 549.0
+     - 593.1
+     - 92.6%
+     - 178.2
+     - 210.5
+     - 83.5
+     - 70.2
+   * - sf_hot
+     - 336.4
+     - 355.4
+     - 94.7%
+     - 103.2
+     - 134.8
+     - 54.5
+     - 40.8
+   * - fs_cold
+     - 323.2
+     - 338.8
+     - 95.4%
+     - 95.1
+     - 135.0
+     - 52.6
+     - 38.0
+
 The energy work has three steps in the macro: the sixteen row gates share one eval footer, dis and p_cs are
 single NOR stages, only the K joined dummies switch their share and precharge gates, and the four
 amplifiers share one sae chain with weak tails and small latch devices. This took rom_core's read from
@@ -427,7 +462,7 @@ Each sense node then takes half its own switch's charge as the switch turns off:
     V_CS = V - Q_sw(V) / (2·C_S(V))
 
 The bench prints the worst error of the model against the core over K = 1 to 7 as model.vcs_error_pct.
-doc/vcs_against_k.png shows both at every corner (records run, ``make records``).
+doc/vcs_against_k.png shows both at every corner (``make records`` on this revision).
 
 .. list-table:: Model against the transistors, worst over K = 1 to 7
    :header-rows: 1
@@ -438,30 +473,32 @@ doc/vcs_against_k.png shows both at every corner (records run, ``make records``)
      - Worst K
      - Pass level at K = 7
    * - tt
-     - 2.2%
+     - 5.7%
      - 1
      - 0.65 V
    * - ss_cold
-     - 5.3%
-     - 6
+     - 6.0%
+     - 1
      - 0.46 V
    * - ff_hot
-     - 1.8%
+     - 5.3%
      - 1
      - 0.86 V
    * - sf_hot
-     - 3.8%
-     - 7
+     - 5.4%
+     - 1
      - 0.55 V
    * - fs_cold
-     - 4.0%
-     - 7
+     - 5.6%
+     - 1
      - 0.54 V
 
 .. image:: vcs_against_k.png
 
-The model is weakest where the switches clip (K = 5 to 7 at the 1.08 V corners), because the pass level
-comes from a fixture whose dummies are held at VDD, while the real dummies fall as they give charge. Its
+Since only the joined dummies switch their gates, the worst error falls at K = 1 at every corner, where the
+core reads 5 to 6% below the model. Its cause has not been traced. Where the switches clip (K = 5 to 7 at the
+1.08 V corners) the model is also weak, because the pass level comes from a fixture whose dummies are held at
+VDD, while the real dummies fall as they give charge. Its
 reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift that the selected wordline
 gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
 the share bench, which includes the lift, reads +5 to +7 mV.
@@ -471,10 +508,10 @@ dummies refilled from V_D, or the '0' sense nodes refilled from 0 V in the full-
 block is a switched capacitance, taken from a short run of rom_core with an ammeter on each block at
 K = 2 on the energy word, and charged to VDD once a read. Before the phase lines and the dummies were
 redesigned, the model bench at tt gave 553.8 fJ and 534.6 fJ for the two reads, against 560.5 fJ and
-547.5 fJ from the energy bench (1.2% and 2.4% low). On this revision the model bench of the CI run of commit c118301 gave
-506.3 fJ at tt, 691.6 fJ at ff_hot, 409.2 fJ at sf_hot and 412.5 fJ at fs_cold for the charge-sharing read,
-against 505.7, 684.4, 415.7 and 400.9 fJ from the energy bench (+0.1%, +1.1%, -1.6% and +2.9%). Its ss_cold
-figure had not been printed when this was written.
+547.5 fJ from the energy bench (1.2% and 2.4% low). With the low-energy amplifier, the model bench of
+``make records`` gives 405.6, 311.6, 552.6, 334.2 and 320.4 fJ for the charge-sharing read at tt, ss_cold,
+ff_hot, sf_hot and fs_cold, against 407.7, 316.0, 549.0, 336.4 and 323.2 fJ from the energy bench (-0.5%,
+-1.4%, +0.7%, -0.7% and -0.9%).
 
 Sense amplifier offset and noise
 --------------------------------
@@ -672,7 +709,9 @@ What was not run
   checked against a mismatch run at other corners.
 - The amplifier noise is a small-signal estimate at the decision point, not a periodic noise analysis.
 - The crossing corners of ``make crossings`` stay outside CI (doc/design_review.rst).
-- The read energy stretch row is missed.
+- The cause of the time-step stops inside ngspice was not traced further than doc/failures.rst records. The
+  decks cap the step at 100 ps, and a deck without the cap can still stop.
+- The read energy row (0.40 pJ) and the read energy stretch row are missed.
 
 Plots
 -----
@@ -703,11 +742,9 @@ Plots
 Runs
 ----
 
-The specification table is the CI run of ``.ci/run`` named here. The later commits
-changed documents and the energy deck's pivot tolerance, after which ``signoff sim signoff/rom.toml energy
---corner tt`` printed the same figures to four digits.
-The model, amplifier and energy records come from these runs at the revision that added the model, with
-the extracted array and schematic periphery:
+The specification table is the clean-clone CI run named here, on the extracted array with schematic
+periphery. The later commits changed documents and records only. The other figures come from the runs
+below, on the same design:
 
 .. list-table::
    :header-rows: 1
@@ -715,15 +752,20 @@ the extracted array and schematic periphery:
 
    * - Run
      - Gives
-   * - ``.ci/run`` on a clean clone of 2b98ae6 with an empty HOME: exit 0 in 50 minutes on 8 cores, SIGNOFF PASS for signoff/rom.toml and signoff/rom_array.toml
-     - the specification table and the power
-   * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold``
+   * - ``.ci/run`` on a clean clone of 9b0ce60 with an empty HOME: exit 0 in 64 minutes on 8 cores
+       (signoff/rom.toml 63 minutes, of which the planted faults 10; other runs shared the machine for its first
+       quarter hour), SIGNOFF OPEN for signoff/rom.toml with read_energy pending, SIGNOFF PASS for
+       signoff/rom_array.toml
+     - the specification table, the power and the margin of dout to the sampling edge
+   * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` (``make records``)
      - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
-   * - ``signoff sim signoff/rom.toml retain --corner ff_hot``
-     - the '1' loss in the read-fail record (kept_pct = 102.9)
+   * - ``signoff sim signoff/rom.toml retain --corner ff_hot`` (``make records``)
+     - the '1' loss in the read-fail record (kept_pct = 102.85)
    * - ``make sa-records``
-     - model/records/sa_corners.csv
+     - model/records/sa_corners.csv and the decision times
    * - ``python3 model/read_fail.py`` on the three above
      - model/records/read_fail.csv and doc/read_fail.png
-   * - ``signoff sim signoff/rom.toml energy --corner tt``
-     - the energy by block and doc/energy_by_block.png
+   * - ``signoff sim signoff/rom.toml energy --corner C`` at each corner, and at tt in ``make plots``
+     - the energy by block and by corner, and doc/energy_by_block.png
+   * - ``signoff sim benches/crossings.toml offset --corner ff_passive_wcs --samples 100``
+     - the offset sigma at the ff, 1.32 V, 105 C, capacitors-at-wcs crossing

@@ -30,14 +30,15 @@ four-input sense amplifier.
 
 ## Headline results
 
-The circuit figures come from the extracted array with the periphery as schematics, from single
-`signoff sim signoff/rom.toml BENCH --corner CORNER` runs of the design with the low-energy amplifier and
-the 100 ps step cap. The clean-clone CI run of the same design, named in the datasheet, holds every row at
-all five corners.
+The circuit figures come from the extracted array with the periphery as schematics, on the design with
+the low-energy amplifier and the 100 ps step cap. The reads, access, V_CS, V_REF, power and energy are from
+the clean-clone CI run named in the datasheet, which gave the same figures as the single
+`signoff sim signoff/rom.toml BENCH --corner CORNER` runs made before it. The other runs are named in the
+table.
 
 | Result | Figure | Where and how |
 |---|---|---|
-| Reads | 0 misread words of 64, K = 2 | tt and ss_cold, read bench, extracted array |
+| Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run, extracted array |
 | Access, eval to dout at 90% | 4.61 ns at ss_cold, 3.81 ns at tt (limit 6 ns) | read bench, extracted array |
 | dout settled before the clk edge that samples it | 5.88 ns at ss_cold, 5.77 ns at ss 1.08 V 105 C | read bench, extracted array |
 | V_CS against K/(M+1+K)·VDD | 3.8% at ss_cold, 1.9% at tt (limit 12%) | share bench, extracted array |
@@ -124,7 +125,9 @@ That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed 
 mismatch, energy and retain decks cap the transient step at 100 ps (doc/failures.rst), which costs about
 1.13 times the CPU time of the uncapped read. Each bench's time-out in signoff/rom.toml is at least 2.5 times
 its CPU minutes, so that a loaded machine does not end a run. The crossing runs (`make crossings`) take
-about 75 CPU minutes and stay outside CI.
+about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, over the
+60 that it must hold: 53 minutes of rows and 10 of planted faults, most of them the dummy fault's model runs
+at five corners two at a time, while other runs shared the machine for its first quarter hour.
 
 ## Files
 
