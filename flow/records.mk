@@ -16,7 +16,8 @@ records: all model/records/sa_corners.csv
 # Datasheet plots from the records and an energy run at tt
 plots: model/records/read_fail.csv
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	@# signoff sim exits 1 while the read_energy row is missed, so go on only where the bench printed its figures
+	@# signoff sim exits 1 while the read_energy row is missed, so go on only where this run printed its figures
+	rm -rf $(RECORDS_DIR)/energy
 	$(SIGNOFF) sim signoff/rom.toml energy --corner tt --out $(RECORDS_DIR)/energy -D CODE=$(CODE) \
 	  || grep -q '^energy_pj = ' $(RECORDS_DIR)/energy/spec/energy/tt/post.log
 	$(PYTHON) model/plots.py --models $(RECORDS_DIR)/model/spec/model --read-fail model/records/read_fail.csv \
