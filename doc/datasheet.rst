@@ -757,6 +757,9 @@ below, on the same design:
        quarter hour), SIGNOFF OPEN for signoff/rom.toml with read_energy pending, SIGNOFF PASS for
        signoff/rom_array.toml
      - the specification table, the power and the margin of dout to the sampling edge
+   * - ``.ci/run`` on a clean clone of aa44723 with an empty HOME, alone on the machine: exit 0 in 77 minutes
+       (signoff/rom.toml 76 minutes, of which the planted faults 12), with the same verdicts
+     - the same figures, and the CI time
    * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` (``make records``)
      - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
    * - ``signoff sim signoff/rom.toml retain --corner ff_hot`` (``make records``)

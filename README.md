@@ -125,9 +125,10 @@ That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed 
 mismatch, energy and retain decks cap the transient step at 100 ps (doc/failures.rst), which costs about
 1.13 times the CPU time of the uncapped read. Each bench's time-out in signoff/rom.toml is at least 2.5 times
 its CPU minutes, so that a loaded machine does not end a run. The crossing runs (`make crossings`) take
-about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, over the
-60 that it must hold: 53 minutes of rows and 10 of planted faults, most of them the dummy fault's model runs
-at five corners two at a time, while other runs shared the machine for its first quarter hour.
+about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, while other runs shared the machine
+for its first quarter hour, and that of commit aa44723, alone on the machine, took 77 minutes: 64 minutes of
+rows, in which the energy bench started last, and 12 of planted faults, most of them the dummy fault's model
+runs at five corners two at a time. Both are over the 60 minutes that CI must hold.
 
 ## Files
 
