@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations, the model, and the whole core against it"""
+"""Model bench: block simulations, the model, and the whole core against it; with --energy, the
+whole read's energy by block in place of the core"""
 
+import argparse
 import json
 import os
 import re
@@ -460,6 +462,10 @@ def block_charges(waves, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--energy", action="store_true",
+                        help="the whole read's energy by block (periphery deck) instead of the core's V_CS (core deck)")
+    energy_mode = parser.parse_args().energy
     env = environment()
     vdd, folder = float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -487,6 +493,44 @@ def main():
     # Model
     model = {k: rm.vcs(k, vdd, sense, reference, dummy, passing[k], switch) for k in rm.K_RANGE}
 
+    reference_error = rm.vref(model[2], reference, low_reference) - model[2] / 2
+    record = {
+        "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "pass_level_v": passing,
+        "curves": {node: {"volts": curve.volts.tolist(), "coulombs": curve.coulombs.tolist()} for node, curve in curves.items()},
+        "switch": {"volts": levels, "coulombs": charges.tolist()}, "model_vcs_v": model,
+    }
+    print(f"pass_level_v = {passing[7]:.4f}")
+    print(f"c_sense_ff = {c_sense * 1e15:.2f}")
+    print(f"c_dummy_ff = {dummy.capacitance(vdd * 0.75) * 1e15:.2f}")
+    print(f"switch_charge_fc = {switch(model[2]) * 1e15:.3f}")
+    print(f"vref_error_mv = {reference_error * 1e3:.2f}")
+
+    if energy_mode:
+        # Periphery, as switched capacitance by block
+        words = read_code(ROOT / "build" / "code.hex")
+        word = energy_word(words)
+        run(periphery_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], word), "periphery", folder)
+        drawn = block_charges(load(folder / "periphery.data", PERIPHERY_WAVES), vdd)
+        switched = {mode: {block: drawn[block, full] / vdd for block in BLOCKS} for mode, full in (("cs", False), ("fs", True))}
+
+        zeros = 4 - bin(words[word]).count("1")
+        shared, full = rm.bitline_energy(ENERGY_K, vdd, sense, reference, dummy, passing[ENERGY_K], switch, zeros=zeros)
+        energy = rm.read_energy(vdd, switched["cs"], shared)
+        energy_fs = rm.read_energy(vdd, switched["fs"], full)
+        record.update({
+            "energy_word": word, "switched_ff": {mode: {b: c * 1e15 for b, c in caps.items()} for mode, caps in switched.items()},
+            "energy_fj": energy * 1e15, "energy_fs_fj": energy_fs * 1e15,
+        })
+        (folder / "model.json").write_text(json.dumps(record, indent=1))
+        print(f"bitline_fj = {shared * 1e15:.1f}")
+        print(f"bitline_fs_fj = {full * 1e15:.1f}")
+        for block in BLOCKS:
+            print(f"model: {block} switches {switched['cs'][block] * 1e15:.1f} fF in a charge-sharing read, "
+                  f"{switched['fs'][block] * 1e15:.1f} fF in a full-swing read")
+        print(f"energy_fj = {energy * 1e15:.1f}")
+        print(f"energy_fs_fj = {energy_fs * 1e15:.1f}")
+        return
+
     # Core
     deck, ks = core_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     run(deck, "core", folder)
@@ -496,41 +540,9 @@ def main():
     for k in rm.K_RANGE:
         print(f"model: K {k}  model {model[k]:.4f} V  transistors {measured[k]:.4f} V  ideal {rm.ideal_vcs(k, vdd):.4f} V"
               f"  error {errors[k]:.2f}%")
-    # Periphery, as switched capacitance by block
-    words = read_code(ROOT / "build" / "code.hex")
-    word = energy_word(words)
-    run(periphery_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], word), "periphery", folder)
-    drawn = block_charges(load(folder / "periphery.data", PERIPHERY_WAVES), vdd)
-    switched = {mode: {block: drawn[block, full] / vdd for block in BLOCKS} for mode, full in (("cs", False), ("fs", True))}
-
-    zeros = 4 - bin(words[word]).count("1")
-    shared, full = rm.bitline_energy(ENERGY_K, vdd, sense, reference, dummy, passing[ENERGY_K], switch, zeros=zeros)
-    energy = rm.read_energy(vdd, switched["cs"], shared)
-    energy_fs = rm.read_energy(vdd, switched["fs"], full)
-    reference_error = rm.vref(model[2], reference, low_reference) - model[2] / 2
-    record = {
-        "corner": env["SIGNOFF_CORNER"], "vdd": vdd, "pass_level_v": passing,
-        "curves": {node: {"volts": curve.volts.tolist(), "coulombs": curve.coulombs.tolist()} for node, curve in curves.items()},
-        "switch": {"volts": levels, "coulombs": charges.tolist()},
-        "model_vcs_v": model, "core_vcs_v": measured, "error_pct": errors,
-        "energy_word": word, "switched_ff": {mode: {b: c * 1e15 for b, c in caps.items()} for mode, caps in switched.items()},
-        "energy_fj": energy * 1e15, "energy_fs_fj": energy_fs * 1e15,
-    }
+    record.update({"core_vcs_v": measured, "error_pct": errors})
     (folder / "model.json").write_text(json.dumps(record, indent=1))
-
     print(f"vcs_error_pct = {max(errors.values()):.3f}")
-    print(f"pass_level_v = {passing[7]:.4f}")
-    print(f"c_sense_ff = {c_sense * 1e15:.2f}")
-    print(f"c_dummy_ff = {dummy.capacitance(vdd * 0.75) * 1e15:.2f}")
-    print(f"switch_charge_fc = {switch(model[2]) * 1e15:.3f}")
-    print(f"vref_error_mv = {reference_error * 1e3:.2f}")
-    print(f"bitline_fj = {shared * 1e15:.1f}")
-    print(f"bitline_fs_fj = {full * 1e15:.1f}")
-    for block in BLOCKS:
-        print(f"model: {block} switches {switched['cs'][block] * 1e15:.1f} fF in a charge-sharing read, "
-              f"{switched['fs'][block] * 1e15:.1f} fF in a full-swing read")
-    print(f"energy_fj = {energy * 1e15:.1f}")
-    print(f"energy_fs_fj = {energy_fs * 1e15:.1f}")
 
 
 if __name__ == "__main__":
