@@ -52,18 +52,18 @@ Xrefb_n outb_ref out_ref VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=
 Xrefb_p outb_ref out_ref VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ drives one NAND input
 
 * NAND set-reset latch
-Xset_na q outb_ref set_mid VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ stacked pull-down
-Xset_nb set_mid qb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ stacked pull-down
-Xset_pa q outb_ref VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ light load
-Xset_pb q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ light load
-Xhold_na qb outb_sn hold_mid VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ stacked pull-down
-Xhold_nb hold_mid q VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ stacked pull-down
-Xhold_pa qb outb_sn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ light load
-Xhold_pb qb q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ light load
+Xset_na q outb_ref set_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ stacked pull-down, small: the latch turns over only when the data does
+Xset_nb set_mid qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ stacked pull-down, small
+Xset_pa q outb_ref VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1u ps=1u $ light load
+Xset_pb q qb VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1u ps=1u $ light load
+Xhold_na qb outb_sn hold_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ stacked pull-down, small: the latch turns over only when the data does
+Xhold_nb hold_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ stacked pull-down, small
+Xhold_pa qb outb_sn VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1u ps=1u $ light load
+Xhold_pb qb q VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.06p as=0.06p pd=1u ps=1u $ light load
 
 * output buffer
-Xout_n dout qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 30 um of wire and one gate
-Xout_p dout qb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 30 um of wire and one gate
+Xout_n dout qb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ 30 um of wire and one gate; dout at 90% well inside its sampling margin at ss_cold
+Xout_p dout qb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ 30 um of wire and one gate
 
 .ends rom_sa_amp
 

@@ -19,21 +19,21 @@ Xfs_t_n fs_t fs_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p 
 Xfs_t_p fs_t fs_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ static, minimum
 
 * Latch clock for the six address latches
-Xp_pchg_n p_pchg pchg_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ about 15 fF; the address is steady long before the latches close, so the edge is not critical
-Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
+Xp_pchg_n p_pchg pchg_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ about 15 fF: 5.1 um of latch clocks and 8 fF of wire; the address is steady long before the latches close, so a minimum device's edge serves
+Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
 Cw_p_pchg p_pchg VSS 8f $ 40 um at 0.2 fF/um
 
 * Dummy precharge
-Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ up to seven joined dummies' precharge gates and seven pass junctions, 0.4 ns edges at ss_cold
-Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
+Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ the K joined dummies' precharge gates, their pass junctions and 3 fF of wire, in a 4 ns window: the share bench at ss_cold, which needs full dummies, reads V_CS within 3.6% of ideal
+Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
 Cw_p_pchgb p_pchgb VSS 3f $ 15 um at 0.2 fF/um
 
 * Discharge gate: pchg and not fs_test, 23 NMOS gates
 * Drive dis with one NOR stage from pchg_n and put the static fs_t device at the supply end, so that its
 * inner node stays at VDD and only the pchg_n pair switches in a read.
 Xdis_pf dis_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
-Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 23 gates of 0.3 um and 8 fF of wire, 0.35 ns edge at ss_cold
-Xdis_n dis pchg_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ ends the discharge within 0.2 ns of pchg
+Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 23 gates of 0.3 um and 8 fF of wire, emptied inside the 4 ns pchg window at ss_cold (share and read benches)
+Xdis_n dis pchg_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ ends the discharge well before cs rises 1 ns after pchg falls
 Xdis_nf dis fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds dis low in the full-swing test, minimum
 Cw_dis dis VSS 8f $ 40 um at 0.2 fF/um
 
@@ -46,19 +46,19 @@ Cw_pre_n pre_n VSS 4f $ 20 um at 0.2 fF/um
 
 * Share gate: cs and not fs_test, as a NOR of cs_n and fs_t like the discharge gate
 Xcsg_pf csg_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
-Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twelve 0.6 um switches at K = 7, seven pass junctions and 8 fF of wire, 0.45 ns edge at ss_cold
+Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ twelve 0.6 um switches at K = 7, seven pass junctions and 8 fF of wire; V_CS still settles in the cs window at ss_cold (share bench)
 Xp_cs_n p_cs cs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same falling edge as before, which sets the switches' injection into V_CS
 Xcsg_nf p_cs fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds p_cs low in the full-swing test, minimum
 Cw_p_cs p_cs VSS 8f $ 40 um at 0.2 fF/um
 
 * Eval line to the wordline footer, the row pull-ups and the join switch
-Xp_eval_n p_eval eval_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 7.4 um of gate and 6 fF of wire, on the access path
-Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ twice the NMOS for equal edges
+Xp_eval_n p_eval eval_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 4.5 um of gate (sixteen 0.15 um row pull-ups, the footer pair, the join switch) and 6 fF of wire, on the access path
+Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
 Cw_p_eval p_eval VSS 6f $ 30 um at 0.2 fF/um
 
 * Sense enable for four amplifiers
-Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ the amplifiers' sae chain (1.2 um of gate) and 6 fF of wire
-Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u $ twice the NMOS for equal edges
+Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ the amplifiers' sae chain (1.2 um of gate) and 6 fF of wire; at 0.4/0.8 um this line and the sae_n inverter drew 3.6 fJ a read more (energy bench, tt)
+Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
 Cw_p_sae p_sae VSS 6f $ 30 um at 0.2 fF/um
 
 * Bitline discharge, minimum leakage on a held '1'
