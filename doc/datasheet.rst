@@ -320,12 +320,16 @@ Power and energy
 ----------------
 
 The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads
-every word of the code (22.9 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` on this revision,
-against 27.9 uW before the low-energy amplifier and 30.7 uW before the energy work), and the energy bench
-the energy of one read of the word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, with
-each block on its own supply ammeter (benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at
-50 MHz (flow bench, typical Liberty corner, with the controller reading a random word every cycle), about
-170 fJ a read, as a line of its own.
+every word of the code (20.98 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` on this revision,
+against 22.9 uW before the phase lines and the wordline path were taken to their floor, 27.9 uW before the
+low-energy amplifier and 30.7 uW before the energy work), and the energy bench the energy of one read of the
+word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, with each block on its own supply
+ammeter (benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at 50 MHz (flow bench, typical
+Liberty corner, with the controller reading a random word every cycle), about 170 fJ a read, as a line of
+its own. The 20 uW target on the read bench's figure is a goal in signoff/rom.toml, and it stands in
+signoff/pending: a read of every word in turn turns the column selects, the address latches and the
+outputs over on fixed loads, 41 fJ a cycle above the energy bench's word (doc/design_review.rst, "Phase
+lines and wordline to their floor").
 
 .. list-table:: rom_core's energy per read by block, tt, extracted array (energy bench)
    :header-rows: 1
@@ -335,30 +339,30 @@ each block on its own supply ammeter (benches/energy_core.inc). rom_cal adds 8.3
      - Charge-sharing read (fJ)
      - Full-swing read (fJ)
    * - Array and bitlines (vpre)
-     - 67.1
-     - 143.5
+     - 65.3
+     - 145.0
    * - Dummies (enables and share gates)
-     - -0.1
+     - 0.7
      - 0.0
    * - Wordline path
-     - 47.4
-     - 47.7
+     - 41.8
+     - 41.6
    * - Column path
-     - 2.8
-     - 3.1
+     - 3.0
+     - 3.0
    * - Phase buffers and switch gates
-     - 167.1
-     - 115.4
+     - 144.9
+     - 96.3
    * - Amplifiers
-     - 123.3
-     - 122.4
+     - 122.8
+     - 120.7
    * - Total, rom_core
-     - 407.7
-     - 431.9
+     - 378.4
+     - 406.6
 
-A dummy that is not joined holds its share gate low and hands a little charge back as the bus moves,
-so its figure is slightly negative. The energy bench by corner, run by hand with ``signoff sim
-signoff/rom.toml energy --corner C`` on this revision:
+The dummies' figure is small in either sign: their enables are static, and a dummy that is not joined hands
+a little charge back through its held gate as the bus moves. The energy bench by corner, run by hand with
+``signoff sim signoff/rom.toml energy --corner C`` on this revision:
 
 .. list-table:: rom_core's charge-sharing read by corner (energy bench, extracted array), fJ
    :header-rows: 1
@@ -373,54 +377,55 @@ signoff/rom.toml energy --corner C`` on this revision:
      - Bitlines
      - Wordline
    * - tt
-     - 407.7
-     - 431.9
-     - 94.4%
-     - 123.3
-     - 167.1
-     - 67.1
-     - 47.4
+     - 378.4
+     - 406.6
+     - 93.1%
+     - 122.8
+     - 144.9
+     - 65.3
+     - 41.8
    * - ss_cold
-     - 316.0
-     - 322.2
-     - 98.1%
-     - 92.0
-     - 132.5
-     - 53.7
-     - 35.9
+     - 291.8
+     - 301.8
+     - 96.7%
+     - 91.4
+     - 115.1
+     - 53.4
+     - 30.1
    * - ff_hot
-     - 549.0
-     - 593.1
-     - 92.6%
-     - 178.2
-     - 210.5
-     - 83.5
-     - 70.2
+     - 508.9
+     - 559.8
+     - 90.9%
+     - 175.7
+     - 181.6
+     - 85.2
+     - 59.9
    * - sf_hot
-     - 336.4
-     - 355.4
-     - 94.7%
-     - 103.2
-     - 134.8
-     - 54.5
-     - 40.8
+     - 311.2
+     - 335.0
+     - 92.9%
+     - 101.5
+     - 116.6
+     - 55.0
+     - 35.4
    * - fs_cold
-     - 323.2
-     - 338.8
-     - 95.4%
-     - 95.1
-     - 135.0
-     - 52.6
-     - 38.0
+     - 299.6
+     - 318.4
+     - 94.1%
+     - 94.0
+     - 117.3
+     - 53.5
+     - 32.9
 
-The energy work has three steps in the macro: the sixteen row gates share one eval footer, dis and p_cs are
-single NOR stages, only the K joined dummies switch their share and precharge gates, and the four
-amplifiers share one sae chain with weak tails and small latch devices. This took rom_core's read from
-560.5 to 407.7 fJ at tt. The read_energy row (0.40 pJ at tt) is not met and stands in signoff/pending. The
-phase lines are now the largest block (doc/design_review.rst, "Read energy").
+The energy work has four steps in the macro: the sixteen row gates share one eval footer, dis and p_cs are
+single NOR stages, only the K joined dummies switch their share and precharge gates, the four amplifiers
+share one sae chain with weak tails and small latch devices, and every phase driver, the row pull-ups, the
+wordline drivers and the address logic are sized for what they drive. This took rom_core's read from
+560.5 to 378.4 fJ at tt, and the read_energy row (0.40 pJ at tt) is met. The phase lines stand at 144.9 fJ,
+of which 56 fJ is their estimated wire, inside the 140 to 155 fJ floor that the design review gives.
 
-The charge-sharing read still takes 94% of the full-swing read. The bitlines take 47% of their full-swing
-energy, but the periphery, which both modes pay, is 84% of a read. The stretch row is out of reach at 16
+The charge-sharing read still takes 93% of the full-swing read. The bitlines take 45% of their full-swing
+energy, but the periphery, which both modes pay, is 83% of a read. The stretch row is out of reach at 16
 rows, and the design review gives the arithmetic. doc/energy_by_block.png plots the split of this
 revision's energy bench at tt (model/plots.py, from ``make plots``).
 
@@ -430,7 +435,7 @@ Python model
 ------------
 
 model/rom_model.py holds the model's equations, and model/bench.py is the model bench (``signoff sim
-signoff/rom.toml model --corner C``). At each corner, the bench runs three simulations of the kit's
+signoff/rom.toml model --corner C``, in CI, and ``model_energy`` for the energy, by hand). At each corner, the bench runs three simulations of the kit's
 transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so that the model takes its parameters from the
 corner that it predicts:
 
@@ -473,45 +478,47 @@ doc/vcs_against_k.png shows both at every corner (``make records`` on this revis
      - Worst K
      - Pass level at K = 7
    * - tt
-     - 5.7%
+     - 4.8%
      - 1
      - 0.65 V
    * - ss_cold
-     - 6.0%
-     - 1
+     - 6.9%
+     - 6
      - 0.46 V
    * - ff_hot
-     - 5.3%
+     - 4.0%
      - 1
      - 0.86 V
    * - sf_hot
-     - 5.4%
+     - 5.1%
      - 1
      - 0.55 V
    * - fs_cold
-     - 5.6%
+     - 6.0%
      - 1
      - 0.54 V
 
 .. image:: vcs_against_k.png
 
-Since only the joined dummies switch their gates, the worst error falls at K = 1 at every corner, where the
-core reads 5 to 6% below the model. Its cause has not been traced. Where the switches clip (K = 5 to 7 at the
-1.08 V corners) the model is also weak, because the pass level comes from a fixture whose dummies are held at
+Since only the joined dummies switch their gates, the error at K = 1 is 4 to 6% at every corner, with the
+core below the model, and it is the worst error everywhere but ss_cold. Its cause has not been traced. Where
+the switches clip (K = 5 to 7 at the 1.08 V corners) the model is also weak, and at ss_cold its worst error,
+6.9%, falls at K = 6, because the pass level comes from a fixture whose dummies are held at
 VDD, while the real dummies fall as they give charge. Its
 reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift that the selected wordline
 gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
 the share bench, which includes the lift, reads +5 to +7 mV.
 
-The model also gives the energy of a whole read. The bitlines come from the same charge curves (the K
-dummies refilled from V_D, or the '0' sense nodes refilled from 0 V in the full-swing read). Every other
-block is a switched capacitance, taken from a short run of rom_core with an ammeter on each block at
-K = 2 on the energy word, and charged to VDD once a read. Before the phase lines and the dummies were
+The model also gives the energy of a whole read (the model_energy bench, model/bench.py --energy, which
+runs the first two simulations and, in place of the third, a short run of rom_core with an ammeter on each
+block at K = 2 on the energy word). The bitlines come from the same charge curves (the K dummies refilled
+from V_D, or the '0' sense nodes refilled from 0 V in the full-swing read). Every other block is a switched
+capacitance from that run, charged to VDD once a read. Before the phase lines and the dummies were
 redesigned, the model bench at tt gave 553.8 fJ and 534.6 fJ for the two reads, against 560.5 fJ and
-547.5 fJ from the energy bench (1.2% and 2.4% low). With the low-energy amplifier, the model bench of
-``make records`` gives 405.6, 311.6, 552.6, 334.2 and 320.4 fJ for the charge-sharing read at tt, ss_cold,
-ff_hot, sf_hot and fs_cold, against 407.7, 316.0, 549.0, 336.4 and 323.2 fJ from the energy bench (-0.5%,
--1.4%, +0.7%, -0.7% and -0.9%).
+547.5 fJ from the energy bench (1.2% and 2.4% low). On this revision, ``signoff sim signoff/rom.toml
+model_energy --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` gives 380.8, 290.1, 515.0, 308.8 and 295.6 fJ for
+the charge-sharing read, against 378.4, 291.8, 508.9, 311.2 and 299.6 fJ from the energy bench (+0.6%,
+-0.6%, +1.2%, -0.8% and -1.3%).
 
 Sense amplifier offset and noise
 --------------------------------

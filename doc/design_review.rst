@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 R7), the first whole circuit was reviewed from its netlists and waveforms (R8 to R11), and the revised plan
 once more (Q1 to Q5). The plan beyond the specification was reviewed last (S1 to S9), and the energy
 rows S1, S2, S7 and S8 are in the table. The energy work's second round was reviewed before the low-energy
-amplifier landed, and its rows T1, T2, T4, T6 and T7 are in the table. Each finding came with a failing case. The last column names the bench or test that
+amplifier landed, and its rows T1 to T7 are in the table. Each finding came with a failing case. The last column names the bench or test that
 covers the finding in this project.
 
 .. list-table::
@@ -192,6 +192,16 @@ covers the finding in this project.
      - serious
      - The inner nodes and the latch outputs are cleared to VSS in reset, as the copies are biased.
      - ``units`` and ``share`` at five corners, ``make crossings``
+   * - T3
+     - The 380 fJ budget closed only on paper: with the fixed loads (39 fF of phase wire, p_eval's gates,
+       the latch clocks, the share switches, dis on all 23 gates, the pin inverters) the phase lines' floor
+       is 140 to 155 fJ, and the wordline's previous-row fix costs 12 fJ.
+     - serious
+     - A per-net table of the phase lines and the wordline path, then drivers sized for what they drive in
+       three recorded attempts ("Phase lines and wordline to their floor"): 378.4 fJ, phases 144.9 fJ,
+       wordline path 41.8 fJ. The selected-group discharge was not needed for the row, and its saving is
+       below the power target's gap.
+     - ``energy`` at tt in CI and at five corners by hand; the supply_power goal in CI
    * - T4
      - A solver setting judged by "figures unchanged within a few tenths of a percent" can reject a more
        accurate run or hide a circuit fault.
@@ -199,6 +209,12 @@ covers the finding in this project.
      - Circuit causes were checked first, and the cap was compared in each row's unit at its bench's
        resolution, with margins read from the capped run.
      - the before-and-after table in doc/failures.rst
+   * - T5
+     - doc/energy_by_block.png plotted the baseline beside a table of the landed design, and
+       doc/read_waveform.png predated the shared eval footer.
+     - moderate
+     - Both are redrawn by ``make records plots`` from this revision, with the run named in the caption.
+     - ``make plots`` after the last change
    * - T6
      - The weak tails slow the decision at ss_cold, and dout must settle before the clk edge at which
        rom_cal samples it, 0.5 ns before the next pchg.
@@ -337,7 +353,7 @@ wire.
 
 .. list-table:: Energy by block after each step, tt, fJ a read (charge-sharing / full-swing)
    :header-rows: 1
-   :widths: 20 13 13 13 13 14 14
+   :widths: 16 11 11 11 11 12 12 16
 
    * - Block
      - Baseline
@@ -345,6 +361,7 @@ wire.
      - 2. Dummies
      - 3. Amplifiers (not kept)
      - 4. Amplifiers (landed)
+     - 5. Phase lines and wordline
      - Budget (charge-sharing)
    * - Amplifiers
      - 218.9 / 208.3
@@ -352,6 +369,7 @@ wire.
      - 218.5 / 206.9
      - 119.5 / 120.5
      - 123.3 / 122.4
+     - 122.8 / 120.7
      - 130
    * - Phase buffers and switch gates
      - 211.9 / 156.0
@@ -359,6 +377,7 @@ wire.
      - 173.0 / 121.1
      - 165.2 / 113.4
      - 167.1 / 115.4
+     - 144.9 / 96.3
      - 130
    * - Dummies
      - 23.3 / 0.1
@@ -366,6 +385,7 @@ wire.
      - -0.7 / 0.0
      - -0.6 / 0.1
      - -0.1 / 0.0
+     - 0.7 / 0.0
      - 15
    * - Wordline path
      - 38.5 / 37.9
@@ -373,6 +393,7 @@ wire.
      - 47.4 / 47.6
      - 47.4 / 47.6
      - 47.4 / 47.7
+     - 41.8 / 41.6
      - 35
    * - Column path
      - 2.8 / 2.7
@@ -380,6 +401,7 @@ wire.
      - 2.8 / 2.9
      - 2.8 / 2.9
      - 2.8 / 3.1
+     - 3.0 / 3.0
      - 3
    * - Bitlines (vpre)
      - 65.1 / 142.6
@@ -387,6 +409,7 @@ wire.
      - 64.8 / 142.9
      - 66.3 / 140.4
      - 67.1 / 143.5
+     - 65.3 / 145.0
      - 65
    * - Total, rom_core
      - 560.5 / 547.5
@@ -394,20 +417,23 @@ wire.
      - 505.7 / 521.4
      - 400.6 / 424.9
      - 407.7 / 431.9
+     - 378.4 / 406.6
      - 400
    * - Ratio (stretch row)
      - 102.4%
      - 101.1%
      - 97.0%
      - 94.3%
+     - 93.1%
      - 94.4%
      -
 
 A dummy whose share gate is held low draws a little charge back through its gate as the bus moves, so the
-dummies' figure is slightly negative. Steps 1, 2 and 4 are in the macro. Step 4's column comes from
-``signoff sim signoff/rom.toml energy --corner tt`` on the extracted array: rom_core's read takes
-407.7 fJ at tt, so the read_energy row (0.40 pJ) stays in signoff/pending with that figure until the phase
-lines and the wordline path are cut. At ss_cold the same bench gives 316.0 fJ, amplifiers 92.0 fJ.
+dummies' figure is slightly negative. Steps 1, 2, 4 and 5 are in the macro. Step 4's column comes from
+``signoff sim signoff/rom.toml energy --corner tt`` on the extracted array at the revision that landed the
+amplifier: rom_core's read took 407.7 fJ at tt, over the read_energy row's 0.40 pJ. Step 5 (the section
+below) sized the phase drivers and the wordline path for their loads, and its column comes from the same
+bench on this revision: 378.4 fJ, so the row is met.
 
 The amplifiers read 123.3 fJ against their budget of 120 fJ. A scratch deck of rom_sa alone at tt (sae from a
 kit buffer, ideal inputs at 0 V and a 0.17 V reference, every amplifier reading '0') splits them by supply
@@ -444,11 +470,234 @@ P_cs equal to P_fs, the row needs P_fs under about 8 fJ, less than one amplifier
 technique pays where the bitlines carry more cells, as in the 64-row version, whose bitline energy is
 about four times larger while the periphery stays nearly the same.
 
+Phase lines and wordline to their floor (T3)
+--------------------------------------------
+
+The landed amplifier left rom_core at 407.7 fJ at tt, over the read_energy row's 0.40 pJ, and the read bench
+at 22.9 uW against a 20 uW target. A scratch copy of the energy deck (benches/energy.sp with rom_share's and
+rom_wldrv's PMOS sources on their own 0 V ammeters, not committed) split the phase lines and the wordline
+path by net. A line's energy is what its driver draws from VDD in a read; the wire column is the estimated
+wire at 0.2 fF/um, which stays, times VDD squared.
+
+.. list-table:: Phase lines and wordline path by net, tt, fJ a read (scratch per-net copy of the energy deck, extracted array)
+   :header-rows: 1
+   :widths: 14 32 11 11 11 11
+
+   * - Net
+     - Load now (gate, wire)
+     - Landed
+     - Attempt 1
+     - Now
+     - Of which wire
+   * - pchg_n
+     - p_pchg and dis drivers, 1.25 um (2.4 um landed)
+     - 8.4
+     - 7.5
+     - 5.0
+     - 0
+   * - cs_n
+     - p_cs driver, 1.0 um (1.5)
+     - 5.8
+     - 5.0
+     - 4.5
+     - 0
+   * - eval_n
+     - p_eval driver and C_L's discharge gate, 1.2 um (1.8)
+     - 6.6
+     - 5.7
+     - 4.8
+     - 0
+   * - sae_n
+     - p_sae driver, 0.45 um (1.2)
+     - 5.0
+     - 3.2
+     - 2.7
+     - 0
+   * - p_pchg
+     - six latch clocks, two local inverters, p_pchgb driver, 4.65 um; 8 fF
+     - 25.5
+     - 25.7
+     - 23.5
+     - 11.5
+   * - p_pchgb
+     - the K joined dummies' precharge gates and pass junctions; 3 fF
+     - 14.1
+     - 14.0
+     - 13.7
+     - 4.3
+   * - dis
+     - 23 discharge gates, 6.9 um; 8 fF
+     - 31.6
+     - 31.2
+     - 30.4
+     - 11.5
+   * - p_cs
+     - five 0.6 um share switches and the K joined dummies' switches, 4.2 um at K = 2; 8 fF
+     - 27.0
+     - 26.5
+     - 26.2
+     - 11.5
+   * - p_eval
+     - sixteen row pull-ups, the footer pair and the join switch, 4.5 um (7.4); 6 fF
+     - 29.1
+     - 21.8
+     - 21.3
+     - 8.6
+   * - p_sae
+     - the sae chain, 1.2 um; 6 fF
+     - 14.3
+     - 13.2
+     - 13.0
+     - 8.6
+   * - Phases, total
+     -
+     - 167.1
+     - 153.7
+     - 144.9
+     - 56.2
+   * - footer pull-up
+     - g_foot and the selected row's stack
+     - 11.9
+     - 10.0
+     - 10.2
+     - 0
+   * - row gates
+     - the selected row's driver gates, 1.6 um (2.8)
+     - 10.0
+     - 8.7
+     - 7.7
+     - 0
+   * - wordline drivers
+     - the extracted wordline and the drivers' junctions
+     - 21.5
+     - 19.9
+     - 19.9
+     - extracted
+   * - latch clock inverter
+     - four pass and four keeper gates, 1.8 um
+     - 4.4
+     - 4.4
+     - 4.6
+     - 0
+   * - Wordline path, total
+     -
+     - 47.4
+     - 42.7
+     - 41.8
+     -
+
+Three attempts were made, each a scratch configuration with the netlists changed and measured with
+``signoff sim CONFIG BENCH --corner CORNER`` on the extracted array; the third is in the macro.
+
+#. The lines that drove more than their loads: p_sae 0.2/0.4 um (from 0.4/0.8), p_eval 0.4/0.8 um (from
+   0.5/1.0) on 4.5 um of gate, because the sixteen row pull-ups shrink to 0.15 um and the footer pull-up
+   to 0.5 um; the dis and p_cs PMOS 0.7 um (from 1.0); wordline drivers 1.3/0.8 um (from 1.6/1.2); the
+   amplifiers' SR latches 0.3/0.2 um (from 0.4/0.3).
+#. Attempt 1 and the nodes that turn over when the address or the data does: the amplifiers' output buffers
+   0.4/0.8 um (from 0.5/1.0), the six address latches, the predecoders and the column selects at
+   0.15/0.3 um (from 0.3/0.45).
+#. Attempt 2 with every phase driver at or near the minimum: p_pchg and p_pchgb 0.15/0.3 um, dis 0.5/0.3 um,
+   the p_cs PMOS 0.5 um, p_eval 0.3/0.6 um, p_sae 0.15/0.3 um, wordline drivers 1.0/0.6 um.
+
+.. list-table:: The three attempts, extracted array
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Design
+     - Energy bench, tt (fJ)
+     - Read bench power, tt (uW)
+     - Access, ss_cold (ns)
+     - Sample margin, ss_cold (ns)
+     - Other checks
+   * - Landed amplifier
+     - 407.7
+     - 22.90
+     - 4.61
+     - 5.88
+     - CI
+   * - Attempt 1
+     - 388.1
+     - 21.79
+     - 4.68
+     - 5.81
+     - share and decode at ss_cold
+   * - Attempt 2
+     - 388.1
+     - 21.55
+     - not run
+     - not run
+     - none
+   * - Attempt 3, in the macro
+     - 378.4
+     - 20.98
+     - 4.74
+     - 5.76
+     - read at every corner; share at ss_cold, ff_hot and fs_cold; decode at ss_cold
+
+The energy bench reads one word at a time, so attempt 2's cuts, which act only where the address or the
+data turns over, leave it unchanged and show in the read bench. With attempt 3 the phase lines stand at
+144.9 fJ, inside the 140 to 155 fJ floor of T3, and the wordline path at 41.8 fJ. The decode bench at
+ss_cold still ends the wordline within 0.37 ns of eval and keeps every other wordline under 10 mV (0.0096
+V peak), and the share bench at ss_cold reads V_CS 3.6% and V_REF 7.2 mV from their targets, where the
+landed design read 3.8% and 7.1 mV.
+
+The read_energy row is met at 0.378 pJ. The 20 uW target is not: a read of every word in turn draws 41 fJ
+a cycle more than the energy bench's word. The same scratch ammeters on the read bench split it as below.
+
+.. list-table:: The read bench's supply by block, tt, fJ a cycle over the 64 words (scratch read deck with the energy ammeters)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - Landed
+     - Attempt 1
+     - Attempt 3
+   * - Amplifiers
+     - 140.3
+     - 137.1
+     - 134.3
+   * - Phase buffers and switch gates
+     - 167.6
+     - 154.1
+     - 145.1
+   * - Wordline path
+     - 54.6
+     - 49.8
+     - 47.9
+   * - Column path
+     - 29.0
+     - 28.5
+     - 26.2
+   * - Bitlines (vpre)
+     - 65.5
+     - 64.8
+     - 65.2
+   * - Dummies
+     - 0.6
+     - 1.1
+     - 0.7
+   * - Total, and the power at 50 MHz
+     - 457.5 (22.9 uW)
+     - 435.3 (21.8 uW)
+     - 419.3 (21.0 uW)
+
+Against the energy bench, the read of every word in turn adds about 23 fJ in the column path, whose
+select line (four 0.6 um mux gates and 4 fF of wire) and address latches turn over every cycle, 12 fJ in
+the amplifiers, whose outputs drive 30 um of wire and one gate whenever the data changes, and 6 fJ in the
+wordline path. These are fixed loads. Reaching 20 uW needs 19 fJ a cycle more, and what is left above the
+floors (the phase lines' 145 fJ against 140, the amplifiers' clocked nodes, the drivers already at 0.15 um)
+holds less than that. The discharge limited to the selected group, which T3 keeps for the case where the
+0.40 pJ row is still missed, was not built: dis takes 30.4 fJ, twelve of its 23 gates are the unselected
+bitlines' (3.6 of its 6.9 um of gate, which with the driver's junctions take the 19 fJ that the 8 fF of
+wire leaves, so about 9 fJ), and four decoded dis lines
+with their wire and gates would take back part of that, so it cannot close 19 fJ either. The target stands
+in signoff/pending as a goal on the supply_power figure, with 20.98 uW.
+
 Recorded runs
 -------------
 
 The runs below were made with ``signoff sim signoff/rom.toml BENCH --corner CORNER`` on the extracted array
-with schematic periphery, at the revision that doubled the amplifier inputs. Q1 and Q3 were run at the revision that added the model. The T rows were run at the revision that landed the low-energy amplifier. They are kept here because
+with schematic periphery, at the revision that doubled the amplifier inputs. Q1 and Q3 were run at the revision that added the model. T1, T4, T6 and T7 were run at the revision that landed the low-energy amplifier, T3 at this one. They are kept here because
 they are longer than CI allows, because their benches carry no row, or because they use a second code.
 
 .. list-table::
@@ -523,6 +772,21 @@ they are longer than CI allows, because their benches carry no row, or because t
    * - T6
      - ``read`` at ss_cold, and at ss_hot through benches/crossings.toml
      - sample_margin_ns = 5.88 at ss_cold and 5.77 at ss_hot, access 4.61 and 4.72 ns
+   * - T3
+     - ``energy`` and ``read`` at tt for each attempt, on scratch configurations; ``read`` at every corner,
+       ``share`` at ss_cold, ff_hot and fs_cold and ``decode`` at ss_cold for the third
+     - the attempts' table in "Phase lines and wordline to their floor"; with the third, 0 misread words at
+       every corner, access 4.74 ns and sample margin 5.76 ns at ss_cold, V_CS 3.6%, 1.2% and 3.1% from
+       ideal at ss_cold, ff_hot and fs_cold
+   * - T7
+     - ``read`` (tt, ss_cold), ``mismatch`` (two samples), ``share`` (tt, ss_cold) and ``energy`` (tt,
+       ss_cold) with ngspice's xtrtol at 7, and ``mismatch`` and ``energy`` at 3 and 2, on the design that
+       landed the amplifier; ``mismatch`` with the fixture's phase sources rewritten without breakpoints
+     - the co-simulation's 'A' devices make ngspice lower trtol from 7 to 1 for the whole deck. At 7 the
+       decks ran in about half the time, but access moved by 46 to 57 ps, the energy by 3.3 fJ and V_CS by
+       0.19 points; at 3 access moved by 20 to 40 ps and at 2 by 11 to 20 ps, and the energy by 1.6 fJ. Each
+       is beyond the 10 ps and 1 fJ that the rows resolve, so trtol stays at 1. The sources without
+       breakpoints cut 15% of the time points and none of the run time
 
 Crossing corners
 ----------------

@@ -44,8 +44,8 @@ table.
 | V_CS against K/(M+1+K)·VDD | 3.8% at ss_cold, 1.9% at tt (limit 12%) | share bench, extracted array |
 | abs(V_REF - V_CS/2) | 7.1 mV at ss_cold, 5.5 mV at tt (limit 25 mV) | share bench, extracted array |
 | Amplifier offset sigma, 100 samples | 5.63 mV at tt (limit 12 mV) | offset bench, schematic, `make sa-records` |
-| Supply power, all 64 words at 50 MHz | 22.9 uW, rom_core alone (goal 20 uW, not met) | tt, read bench, extracted array |
-| Read energy, word 0x0 | 407.7 fJ, rom_core alone (goal 400 fJ, not met) | tt, energy bench, extracted array |
+| Supply power, all 64 words at 50 MHz | 20.98 uW, rom_core alone (goal 20 uW, pending after three attempts) | tt, read bench, extracted array |
+| Read energy, word 0x0 | 378.4 fJ, rom_core alone (limit 400 fJ) | tt, energy bench, extracted array |
 | Model against the transistors on V_CS | 5.7% at tt (limit 10%) | tt, model bench, model and extracted array |
 
 ## Datasheet
@@ -104,14 +104,15 @@ any other code. The read of every word holds only for the code it was run with, 
 on 8 cores. The table gives the CPU minutes of one `signoff sim` run of each bench, measured with
 /usr/bin/time or from the process's CPU time while other runs shared the machine, and the runs that CI makes of it. Each planted fault
 reruns only the row that must catch it: the column fault the decode bench, the dummy fault the model bench
-at every corner, the guard-step fault the logic bench, and the layout fault LVS alone.
+at every corner, the guard-step fault the logic bench, and the layout fault LVS alone. signoff runs the three
+faults of signoff/rom.toml side by side, two corners at a time each.
 
 | Bench | CPU minutes a run | Measured at | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|
 | read | 13.1 to 13.6 | tt and ss_cold | 5 corners | 68 |
 | mismatch | 6.2 a sample | tt, 2 samples | 30 samples at tt | 187 |
 | share | 5.8 to 6.7 | tt, ss_cold and the passive crossings | 5 corners | 32 |
-| model | 2.5 | tt, ss_cold | 5 corners and the planted dummy fault | 25 |
+| model | 2.2 | tt, with seven other runs | 5 corners and the planted dummy fault | 22 |
 | energy | 7.3 | tt | 1 | 7 |
 | retain | 4.6 | ff_hot | 1 | 5 |
 | offset | 0.22 a sample | ss_cold, 100 samples | 100 samples at tt | 22 |
@@ -119,7 +120,7 @@ at every corner, the guard-step fault the logic bench, and the layout fault LVS 
 | array | 0.3 | crossings | 1 | 0.3 |
 | logic | under 0.1 | none | 1 and the planted guard-step fault | 0.2 |
 | flow | 1.1 (55 s wall on 2 threads) | none | 1 | 1.1 |
-| units, read_below, retain_leak, sa_noise | 0.5, 14, 5, under 0.1 | tt, crossings | none | 0 |
+| units, read_below, retain_leak, sa_noise, model_energy | 0.5, 14, 5, under 0.1, 2.5 | tt, crossings | none | 0 |
 
 That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The read, share,
 mismatch, energy and retain decks cap the transient step at 100 ps (doc/failures.rst), which costs about
@@ -129,6 +130,17 @@ about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 
 for its first quarter hour, and that of commit aa44723, alone on the machine, took 77 minutes: 64 minutes of
 rows, in which the energy bench started last, and 12 of planted faults, most of them the dummy fault's model
 runs at five corners two at a time. Both are over the 60 minutes that CI must hold.
+
+Three things keep it there. Eight runs at once each take about 1.4 times their CPU time alone (a mismatch
+sample 8.8 minutes against 6.2), so the rows' CPU minutes fill about 59 minutes of the 8 cores, 85% of it
+in the transient benches with the co-simulated search. signoff starts the runs in the order of the rows in
+the locked limits file, which puts the 100 offset samples ahead of the energy bench, and the energy bench then
+ends the row phase. The model bench now leaves the periphery run, which fed no row, to the model_energy
+bench, which shortens each planted-fault rerun of it by about a minute. Cheaper step controls were measured
+and not taken: ngspice lowers trtol from 7 to 1 for the whole deck when the co-simulation's 'A' devices are
+present, and raising it back (xtrtol 7, 3 or 2) moved the access time by 11 to 57 ps and the energy by 1.6 to
+3.3 fJ, beyond the resolution of those rows; phase sources without breakpoints cut time points but not run
+time (doc/design_review.rst, T7 under "Recorded runs").
 
 ## Files
 
