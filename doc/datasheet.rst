@@ -616,31 +616,31 @@ model/records/read_fail.csv (``make records``).
    * - tt
      - 5.91
      - 0.199
-     - 2.5e-54
+     - 3.4e-54
      - below 1e-100
      - 2
    * - ss_cold
      - 4.68
      - 0.178
-     - 3.2e-67
+     - 3.6e-67
      - below 1e-100
      - 2
    * - ff_hot
      - 7.74
      - 0.221
-     - 7.7e-40
+     - 9.2e-40
      - below 1e-100
      - 2
    * - sf_hot
      - 6.81
      - 0.180
-     - 3.7e-34
+     - 4.0e-34
      - below 1e-50
      - 2
    * - fs_cold
      - 4.85
      - 0.177
-     - 2.3e-63
+     - 2.6e-63
      - below 1e-100
      - 2
 
@@ -711,14 +711,19 @@ What was not run
 ----------------
 
 - The periphery is not drawn, so its wires are estimated (0.2 fF/um on the lengths in the netlists).
-- The offset row is judged at tt in CI. The other corners come from ``make sa-records``.
+- The offset row is judged at tt in CI. The other corners come from ``make sa-records``, which was not rerun
+  after the SR latches and output buffers were made smaller; those devices come after the decision, and
+  the offset crossings of ``make crossings`` on this revision match the earlier record within 0.02 mV, but
+  the decision times in the amplifier table are the earlier revision's.
 - Mismatch is run at tt alone, with 30 samples. The read-fail probability is the model's and has not been
   checked against a mismatch run at other corners.
 - The amplifier noise is a small-signal estimate at the decision point, not a periodic noise analysis.
 - The crossing corners of ``make crossings`` stay outside CI (doc/design_review.rst).
 - The cause of the time-step stops inside ngspice was not traced further than doc/failures.rst records. The
   decks cap the step at 100 ps, and a deck without the cap can still stop.
-- The read energy row (0.40 pJ) and the read energy stretch row are missed.
+- The read energy stretch row is missed, and the 20 uW power goal stands pending at 20.98 uW.
+- The selected-group discharge of the design review's T3 was not built (doc/design_review.rst, "Phase lines
+  and wordline to their floor").
 
 Plots
 -----

@@ -794,7 +794,8 @@ Crossing corners
 The ranges of the specification allow crossings of process, supply, temperature and passives beyond the five
 sign-off corners. ``make crossings`` runs each bench below with ``signoff sim`` at four such crossings and at
 ss_cold, one bench and corner at a time on one core, and lists the figures and CPU time of each run. The
-figures below are from that target with the low-energy amplifier and the 100 ps step cap. The array, units,
+figures below are from that target on this revision, with the phase drivers and the wordline path at their
+floor. The array, units,
 share and decode benches simulate the extracted layout of the array with schematic periphery, and the offset
 bench simulates the schematic amplifiers alone. The offset bench takes 20 samples with fixed seeds, against
 the 100 of its row, and the share bench runs only at the two passive crossings. These corners stay outside
@@ -811,34 +812,34 @@ CI.
      - ss_passive_bcs: ss, 1.08 V, -40 C, bcs
      - ff_passive_wcs: ff, 1.32 V, 105 C, wcs
    * - ``units``
-     - c_dummy_ff = 31.08, c_unit_ff = 32.19, V_CS 5.3% below ideal
-     - c_dummy_ff = 31.80, c_unit_ff = 32.33, V_CS 4.0% below ideal
-     - c_dummy_ff = 32.29, c_unit_ff = 32.63, V_CS 3.3% below ideal
-     - c_dummy_ff = 30.63, c_unit_ff = 32.20, V_CS 6.4% below ideal
-     - c_dummy_ff = 31.08, c_unit_ff = 31.07, V_CS 2.6% below ideal
+     - c_dummy_ff = 31.18, c_unit_ff = 32.50, V_CS 5.1% below ideal
+     - c_dummy_ff = 31.98, c_unit_ff = 32.45, V_CS 3.4% below ideal
+     - c_dummy_ff = 31.62, c_unit_ff = 32.14, V_CS 3.0% below ideal
+     - c_dummy_ff = 30.72, c_unit_ff = 32.50, V_CS 6.2% below ideal
+     - c_dummy_ff = 30.94, c_unit_ff = 30.87, V_CS 2.1% below ideal
    * - ``share``
      - not run
      - not run
      - not run
-     - vcs_error_pct = 4.78, vref_error_mv = 4.94
-     - vcs_error_pct = 2.07, vref_error_mv = 5.97
+     - vcs_error_pct = 4.58, vref_error_mv = 5.03
+     - vcs_error_pct = 2.20, vref_error_mv = 6.05
    * - ``decode``
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.370, wl_fall_ns = 0.323, zero_ns = 0.539,
-       wldrv_pj = 0.062, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.264, wl_fall_ns = 0.199, zero_ns = 0.400,
-       wldrv_pj = 0.071, colmux_pj = 0.025
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.379, wl_fall_ns = 0.312, zero_ns = 0.553,
-       wldrv_pj = 0.063, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.370, wl_fall_ns = 0.323, zero_ns = 0.539,
-       wldrv_pj = 0.062, colmux_pj = 0.023
-     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.183, wl_fall_ns = 0.142, zero_ns = 0.297,
-       wldrv_pj = 0.107, colmux_pj = 0.038
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.367, wl_fall_ns = 0.367, zero_ns = 0.533,
+       wldrv_pj = 0.054, colmux_pj = 0.020
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.259, wl_fall_ns = 0.268, zero_ns = 0.394,
+       wldrv_pj = 0.061, colmux_pj = 0.022
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.379, wl_fall_ns = 0.391, zero_ns = 0.554,
+       wldrv_pj = 0.055, colmux_pj = 0.020
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.367, wl_fall_ns = 0.367, zero_ns = 0.533,
+       wldrv_pj = 0.054, colmux_pj = 0.020
+     - decode_errors = 0 in 37 '0' reads, wl_rise_ns = 0.181, wl_fall_ns = 0.201, zero_ns = 0.294,
+       wldrv_pj = 0.090, colmux_pj = 0.034
    * - ``offset``
      - sigma 5.85 mV, decision 2.28 to 2.49 ns
-     - sigma 7.65 mV, decision 1.30 to 1.37 ns
-     - sigma 6.57 mV, decision 2.09 to 2.25 ns
-     - sigma 5.83 mV, decision 2.27 to 2.48 ns
-     - sigma 8.17 mV, decision 0.95 to 0.99 ns
+     - sigma 7.65 mV, decision 1.31 to 1.38 ns
+     - sigma 6.57 mV, decision 2.10 to 2.25 ns
+     - sigma 5.81 mV, decision 2.27 to 2.48 ns
+     - sigma 8.17 mV, decision 0.95 to 1.00 ns
    * - ``array``
      - kept_pct = 100.0
      - kept_pct = 96.4
@@ -850,8 +851,11 @@ The offset bench's decision time runs from sae to dout at 90% with a full V_CS/2
 of the earlier amplifier, the offset sigma fell at the fast crossings (9.41 to 7.65 mV at ff_low_hot, 10.7
 to 8.17 mV at ff_passive_wcs), and V_CS moved about 2 points lower in the units bench, most of it from the
 dummy redesign. The share bench at the two passive crossings and the read bench at ss_hot
-(``signoff sim benches/crossings.toml read --corner ss_hot``: 0 misread words, access 4.72 ns, dout 5.77 ns
-before the clk edge that samples it, 18.1 uW) meet every row.
+(``signoff sim benches/crossings.toml read --corner ss_hot``: 0 misread words, access 4.84 ns, dout 5.66 ns
+before the clk edge that samples it, 16.6 uW) meet every row. The smaller row pull-ups and footer pull-up
+slow the wordline's fall at eval's end: 0.367 ns at ss_cold and 0.391 ns at ss_hot, where the landed design
+gave 0.323 and 0.312 ns, and at ss_hot the previous row's wordline is still at 60 mV as the next cycle
+starts, against the decode bench's 108 mV (10% of VDD) for a wordline that is not selected.
 
 The decode bench holds no kit resistor or capacitor, only extracted and ideal wire capacitance, so it gives
 the same figures at ss_cold and ss_passive_bcs. Every row that these benches carry is met at every crossing.
