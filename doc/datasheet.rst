@@ -234,17 +234,17 @@ from standard cells with extracted wires.
      - mismatch bench, extracted array
    * - Access time, eval to 90% (access_time)
      - 6 ns
-     - 4.61 ns worst, 3.81 ns at tt
+     - 4.74 ns worst, 3.87 ns at tt
      - ss_cold
      - read bench, extracted array
    * - V_CS against K/(M+1+K)·VDD (vcs_error)
      - 12%
-     - 3.8% worst, 1.9% at tt
+     - 3.6% worst, 1.7% at tt
      - ss_cold
      - share bench, extracted array
    * - abs(V_REF - V_CS/2) (vref_error)
      - 25 mV
-     - 7.1 mV worst, 5.5 mV at tt
+     - 7.2 mV worst, 5.6 mV at tt
      - ss_cold
      - share bench, extracted array
    * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
@@ -259,27 +259,27 @@ from standard cells with extracted wires.
      - retain bench, extracted array
    * - Supply power at 50 MHz (supply_power)
      - 50 uW
-     - 22.9 uW
+     - 20.98 uW (goal 20 uW, pending)
      - tt
      - read bench, extracted array
    * - Read energy against a full-swing read (read_energy_ratio, stretch)
      - 50%
-     - 94.4%, missed
+     - 93.1%, missed
      - tt
      - energy bench, extracted array
    * - rom_core's read energy, word 0x0 (read_energy)
      - 0.40 pJ
-     - 0.408 pJ, missed, pending
+     - 0.378 pJ
      - tt
      - energy bench, extracted array
    * - dout settled before the clk edge that samples it (printed, no row)
      - above 0
-     - 5.88 ns least, 6.69 ns at tt
+     - 5.76 ns least, 6.63 ns at tt
      - ss_cold
      - read bench, extracted array
    * - Model against the transistors on V_CS, K = 1 to 7 (model_vcs)
      - 10%
-     - 6.0% worst, 5.7% at tt
+     - 6.9% worst, 4.8% at tt
      - ss_cold
      - model bench: model, and the extracted array
    * - Wordline and column select faults (column_decode)
@@ -313,8 +313,46 @@ from standard cells with extracted wires.
      - ff_hot
      - array bench, extracted array
 
-The read energy stretch row and the read_energy row are missed, and read_energy stands in signoff/pending. The
+The read energy stretch row is missed, and the 20 uW goal on the supply power stands in signoff/pending. The
 next section gives the reasons.
+
+.. list-table:: The read bench at each corner, all 64 words after calibration (CI run, extracted array)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Misread words
+     - Access (ns)
+     - dout settled before the sampling clk edge (ns)
+     - Supply power (uW)
+   * - tt
+     - 0
+     - 3.87
+     - 6.63
+     - 20.98
+   * - ss_cold
+     - 0
+     - 4.74
+     - 5.76
+     - 16.24
+   * - ff_hot
+     - 0
+     - 3.53
+     - 6.97
+     - 28.11
+   * - sf_hot
+     - 0
+     - 4.26
+     - 6.24
+     - 17.27
+   * - fs_cold
+     - 0
+     - 4.28
+     - 6.22
+     - 16.66
+
+At the ss, 1.08 V, 105 C crossing the read bench gives 0 misread words, access 4.84 ns and dout settled
+5.66 ns before the sampling edge (``signoff sim benches/crossings.toml read --corner ss_hot``).
 
 Power and energy
 ----------------
@@ -754,8 +792,8 @@ Plots
 Runs
 ----
 
-The specification table is the clean-clone CI run named here, on the extracted array with schematic
-periphery. The later commits changed documents and records only. The other figures come from the runs
+The specification table is the clean-clone CI run of 2615487 named here, on the extracted array with
+schematic periphery. The commits after it changed documents, records and the planted column fault's patch. The other figures come from the runs
 below, on the same design:
 
 .. list-table::
@@ -764,23 +802,29 @@ below, on the same design:
 
    * - Run
      - Gives
-   * - ``.ci/run`` on a clean clone of 9b0ce60 with an empty HOME: exit 0 in 64 minutes on 8 cores
-       (signoff/rom.toml 63 minutes, of which the planted faults 10; other runs shared the machine for its first
-       quarter hour), SIGNOFF OPEN for signoff/rom.toml with read_energy pending, SIGNOFF PASS for
+   * - ``.ci/run`` on a clean clone of 2615487 with an empty HOME: every row met (signoff/rom.toml spec 18 of
+       18, in 50 minutes), the supply_power goal open and pending, and the planted column fault refused
+       by patch, because it no longer matched the resized column decoder (exit 1 in 59 minutes, with a
+       few of the runs below on the machine for its first ten minutes); SIGNOFF PASS for
        signoff/rom_array.toml
-     - the specification table, the power and the margin of dout to the sampling edge
-   * - ``.ci/run`` on a clean clone of aa44723 with an empty HOME, alone on the machine: exit 0 in 77 minutes
-       (signoff/rom.toml 76 minutes, of which the planted faults 12), with the same verdicts
-     - the same figures, and the CI time
+     - the specification table and the read bench at each corner
+   * - ``.ci/run`` on a clean clone of the commit that rebased that fault, the last with a change that CI
+       sees; its result is in the closing note of this work, as the run ended after this text was written
+     - the planted faults
    * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` (``make records``)
      - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
    * - ``signoff sim signoff/rom.toml retain --corner ff_hot`` (``make records``)
-     - the '1' loss in the read-fail record (kept_pct = 102.85)
-   * - ``make sa-records``
+     - the '1' loss in the read-fail record (kept_pct = 102.86)
+   * - ``make sa-records``, at the revision that landed the low-energy amplifier
      - model/records/sa_corners.csv and the decision times
    * - ``python3 model/read_fail.py`` on the three above
      - model/records/read_fail.csv and doc/read_fail.png
    * - ``signoff sim signoff/rom.toml energy --corner C`` at each corner, and at tt in ``make plots``
      - the energy by block and by corner, and doc/energy_by_block.png
-   * - ``signoff sim benches/crossings.toml offset --corner ff_passive_wcs --samples 100``
+   * - ``signoff sim signoff/rom.toml model_energy --corner tt,ss_cold,ff_hot,sf_hot,fs_cold``
+     - the model's energy of a whole read against the energy bench
+   * - ``make crossings`` and ``signoff sim benches/crossings.toml read --corner ss_hot``
+     - the crossings table in doc/design_review.rst and the read at ss, 1.08 V, 105 C
+   * - ``signoff sim benches/crossings.toml offset --corner ff_passive_wcs --samples 100``, at the revision
+       that landed the low-energy amplifier
      - the offset sigma at the ff, 1.32 V, 105 C, capacitors-at-wcs crossing

@@ -31,7 +31,7 @@ four-input sense amplifier.
 ## Headline results
 
 The circuit figures come from the extracted array with the periphery as schematics, on the design with
-the low-energy amplifier and the 100 ps step cap. The reads, access, V_CS, V_REF, power and energy are from
+the low-energy amplifier, the 100 ps step cap and the phase drivers and wordline path at their floor. The reads, access, V_CS, V_REF, power and energy are from
 the clean-clone CI run named in the datasheet, which gave the same figures as the single
 `signoff sim signoff/rom.toml BENCH --corner CORNER` runs made before it. The other runs are named in the
 table.
@@ -39,14 +39,14 @@ table.
 | Result | Figure | Where and how |
 |---|---|---|
 | Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run, extracted array |
-| Access, eval to dout at 90% | 4.61 ns at ss_cold, 3.81 ns at tt (limit 6 ns) | read bench, extracted array |
-| dout settled before the clk edge that samples it | 5.88 ns at ss_cold, 5.77 ns at ss 1.08 V 105 C | read bench, extracted array |
-| V_CS against K/(M+1+K)·VDD | 3.8% at ss_cold, 1.9% at tt (limit 12%) | share bench, extracted array |
-| abs(V_REF - V_CS/2) | 7.1 mV at ss_cold, 5.5 mV at tt (limit 25 mV) | share bench, extracted array |
+| Access, eval to dout at 90% | 4.74 ns at ss_cold, 3.87 ns at tt (limit 6 ns) | read bench, extracted array |
+| dout settled before the clk edge that samples it | 5.76 ns at ss_cold, 5.66 ns at ss 1.08 V 105 C | read bench, extracted array |
+| V_CS against K/(M+1+K)·VDD | 3.6% at ss_cold, 1.7% at tt (limit 12%) | share bench, extracted array |
+| abs(V_REF - V_CS/2) | 7.2 mV at ss_cold, 5.6 mV at tt (limit 25 mV) | share bench, extracted array |
 | Amplifier offset sigma, 100 samples | 5.63 mV at tt (limit 12 mV) | offset bench, schematic, `make sa-records` |
 | Supply power, all 64 words at 50 MHz | 20.98 uW, rom_core alone (goal 20 uW, pending after three attempts) | tt, read bench, extracted array |
 | Read energy, word 0x0 | 378.4 fJ, rom_core alone (limit 400 fJ) | tt, energy bench, extracted array |
-| Model against the transistors on V_CS | 5.7% at tt (limit 10%) | tt, model bench, model and extracted array |
+| Model against the transistors on V_CS | 4.8% at tt, 6.9% at ss_cold (limit 10%) | tt, model bench, model and extracted array |
 
 ## Datasheet
 
@@ -129,9 +129,13 @@ its CPU minutes, so that a loaded machine does not end a run. The crossing runs 
 about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, while other runs shared the machine
 for its first quarter hour, and that of commit aa44723, alone on the machine, took 77 minutes: 64 minutes of
 rows, in which the energy bench started last, and 12 of planted faults, most of them the dummy fault's model
-runs at five corners two at a time. Both are over the 60 minutes that CI must hold.
+runs at five corners two at a time. Both were over the 60 minutes that CI must hold. The clean-clone run of
+commit 2615487, after the model bench's split, took 59 minutes with a few other runs on the machine for its
+first ten: 50 minutes of rows and 8 of planted faults. It failed only because the planted column fault's
+patch no longer matched the resized column decoder; the run on the commit that rebased it is named in the
+datasheet.
 
-Three things keep it there. Eight runs at once each take about 1.4 times their CPU time alone (a mismatch
+Three things keep it near the limit. Eight runs at once each take about 1.4 times their CPU time alone (a mismatch
 sample 8.8 minutes against 6.2), so the rows' CPU minutes fill about 59 minutes of the 8 cores, 85% of it
 in the transient benches with the co-simulated search. signoff starts the runs in the order of the rows in
 the locked limits file, which puts the 100 offset samples ahead of the energy bench, and the energy bench then
