@@ -808,9 +808,11 @@ below, on the same design:
        few of the runs below on the machine for its first ten minutes); SIGNOFF PASS for
        signoff/rom_array.toml
      - the specification table and the read bench at each corner
-   * - ``.ci/run`` on a clean clone of the commit that rebased that fault, the last with a change that CI
-       sees; its result is in the closing note of this work, as the run ended after this text was written
-     - the planted faults
+   * - ``.ci/run`` on a clean clone of 6d71515, which rebased that fault, with an empty HOME: exit 0 in 59
+       minutes on 8 cores (signoff/rom.toml 58, of which spec 50 and the planted faults 8), SIGNOFF OPEN for
+       signoff/rom.toml with every row met, 3 of 3 faults caught and the supply_power goal pending, SIGNOFF
+       PASS for signoff/rom_array.toml
+     - the same figures, the planted faults and the CI time
    * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` (``make records``)
      - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
    * - ``signoff sim signoff/rom.toml retain --corner ff_hot`` (``make records``)
