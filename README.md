@@ -46,7 +46,7 @@ table.
 | Amplifier offset sigma, 100 samples | 5.63 mV at tt (limit 12 mV) | offset bench, schematic, `make sa-records` |
 | Supply power, all 64 words at 50 MHz | 20.98 uW, rom_core alone (goal 20 uW, pending after three attempts) | tt, read bench, extracted array |
 | Read energy, word 0x0 | 378.4 fJ, rom_core alone (limit 400 fJ) | tt, energy bench, extracted array |
-| Model against the transistors on V_CS | 4.8% at tt, 6.9% at ss_cold (limit 10%) | tt, model bench, model and extracted array |
+| Model against the transistors on V_CS | 4.8% at tt, 6.9% at ss_cold (limit 10%) | every corner, model bench in the clean-clone CI run, model and extracted array |
 
 ## Datasheet
 
@@ -132,8 +132,8 @@ rows, in which the energy bench started last, and 12 of planted faults, most of 
 runs at five corners two at a time. Both were over the 60 minutes that CI must hold. The clean-clone run of
 commit 2615487, after the model bench's split, took 59 minutes with a few other runs on the machine for its
 first ten: 50 minutes of rows and 8 of planted faults. It failed only because the planted column fault's
-patch no longer matched the resized column decoder; the run on the commit that rebased it is named in the
-datasheet.
+patch no longer matched the resized column decoder. The clean-clone run of 6d71515, which rebased that
+patch, exited 0 in 59 minutes: 50 minutes of rows and 8 of planted faults.
 
 Three things keep it near the limit. Eight runs at once each take about 1.4 times their CPU time alone (a mismatch
 sample 8.8 minutes against 6.2), so the rows' CPU minutes fill about 59 minutes of the 8 cores, 85% of it
