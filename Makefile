@@ -5,6 +5,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 CODE ?= code/rom.hex
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all array layout picture read bench setup test signoff clean FORCE
 
@@ -28,16 +29,25 @@ array: build/rom_array.spice
 build/rom_array.spice: build/code.hex scripts/rom_array.py
 	$(PYTHON) scripts/rom_array.py $< -o $@
 
-# Array layout and the target of its bench
-layout: build/layout/rom_array.gds build/array_target.inc
+# Drawn blocks, and the target of the array's bench
+BLOCKS = rom_sa rom_share rom_dummy
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/rom_array.gds build/array_target.inc $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/rom_array.gds: build/code.hex layout/rom_array.py scripts/rom_array.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/rom_array.py $< -o $@
 
-# Picture of the drawn array for the documents
-picture: build/layout/rom_array.gds
-	$(PYTHON_EXE) layout/rom_array_png.py $< -o doc/rom_array.png
+# The kit's PCells run inside KLayout
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $< -rd output=$@
+
+# Pictures of the drawn blocks for the documents
+picture: build/layout/rom_array.gds $(BLOCKS:%=build/layout/%.gds)
+	for cell in rom_array $(BLOCKS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds -o doc/$$cell.png || exit 1; done
 
 build/array_target.inc: build/code.hex scripts/rom_array.py
 	$(PYTHON) scripts/rom_array.py $< --bench $@

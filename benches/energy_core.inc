@@ -1,5 +1,7 @@
 * ROM core with an ammeter on each block
 
+.include ../spice/rom_wires.spice
+
 * The blocks and nets of spice/rom_core.spice under the same name and ports, so that the read fixture
 * places it unchanged. Each block draws VDD through its own 0 V source, and vpre feeds the bitlines
 * alone. tests/test_read_post.py holds the two netlists to each other.
@@ -30,5 +32,7 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bh bll VSS rom_array
 
 Xsa vdd_amplifiers VSS p_sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3 rom_sa
+
+Xwires VSS sn0 sn1 sn2 sn3 vh vl bus p_pchg p_pchgb p_cs p_eval p_sae rom_wires
 
 .ends rom_core

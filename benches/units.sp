@@ -2,6 +2,7 @@ ROM unit capacitances: charge over each unit's own swing at K = 2, word 56
 
 * The macro's blocks are placed here as rom_core places them, except that the bus runs through
 * Vbus, so that the charge from the joined dummies to the sense nodes and C_H is measured.
+.include ../spice/rom_wires.spice
 .param period=20n tsae=12n sae_gate=0 fs=0 fs_from=1
 Vdd VDD 0 {vdd}
 Vpre vpre 0 {vdd}
@@ -44,6 +45,7 @@ Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bh bll 0 rom_array
 Xsa VDD 0 p_sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3 rom_sa
+Xwires 0 sn0 sn1 sn2 sn3 vh vl bus_share p_pchg p_pchgb p_cs p_eval p_sae rom_wires
 Xl_dout0 dout0_load dout0 vdd_bench 0 sg13g2_buf_1
 Xl_dout1 dout1_load dout1 vdd_bench 0 sg13g2_buf_1
 Xl_dout2 dout2_load dout2 vdd_bench 0 sg13g2_buf_1

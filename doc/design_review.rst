@@ -162,6 +162,31 @@ covers the finding in this project.
        amplifier change was checked with 100 offset samples at ff_hot and at ff_passive_wcs as well as at
        tt.
      - ``offset`` with 100 samples at tt, ff_hot and ff_passive_wcs; ``make sa-records``
+   * - S4
+     - Every estimated wire between blocks sat in rom_share. Drawn one block at a time, those nets lose their
+       capacitance, and a 3 fF sense-node route against a 29 fF unit moves V_CS by 7.4% at K = 2.
+     - serious
+     - The block schematics hold devices only. spice/rom_wires.spice holds the nets between blocks at the
+       floorplan's lengths, the sense-node routes at the length of the dummies' drawn route copy, and every
+       row of signoff/rom.toml simulates the three drawn blocks extracted with it.
+     - ``units`` at every corner before and after drawing, ``share`` at the passives crossings
+       ("Drawn read path" below)
+   * - S5
+     - Offset sigma is the same for any LVS-clean amplifier, so a gate-net asymmetry that moves the mean
+       passes the sigma row, and V_CS at K = 2 joins only dummies 0 and 2.
+     - serious
+     - benches/sa_offset.sp bisects all four drawn amplifiers in each sample. signoff/rom_sa.toml holds
+       each one's mean over the 100 samples and its offset without mismatch to 5 mV, and
+       signoff/rom_dummy.toml holds V_CS at every K from 1 to 7 at ff_hot.
+     - signoff/rom_sa.toml (sa_mean_amp0 to 3, sa_systematic), signoff/rom_dummy.toml
+       (vcs_error_every_k), the planted layout fault
+   * - S6
+     - The drawn rows, their DRC and LVS, and a one-clock read at five corners add about 135 CPU minutes to
+       a CI that already took 50 minutes.
+     - moderate
+     - The drawn rows run on block benches of a few CPU minutes (four decisions in each offset sample, one
+       transient for K = 1 to 7), and the README's table books their CPU minutes.
+     - ``.ci/run`` prints each configuration's time; README, "Run time"
    * - S7
      - The energy budget covers rom_core on word 0x0, while a user sees the macro with rom_cal and a read
        of any word.

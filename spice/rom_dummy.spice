@@ -146,5 +146,4 @@ Xgp4 g4 pchgb vpre VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=
 * V_CS by about 1%.
 Xtrim node VSS cap_cmim w=1.25u l=1.25u $ about 2.5 fF at 1.5 fF/um2: leaves the dummy 2% under a data unit at tt, which the cs switches' injection fills
 
-Cw node VSS 3f $ sense-node wire copy, 15 um at 0.2 fF/um
 .ends rom_dummy_unit

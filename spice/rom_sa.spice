@@ -89,10 +89,7 @@ Xreset_pb reset track_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0
 Xtailon_n tail_on reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum
 Xtailon_p tail_on reset VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
 
-* The four amplifiers sit side by side, so the chain's lines cross them
-Cw_track track VSS 4f $ 20 um at 0.2 fF/um
-Cw_reset reset VSS 4f $ 20 um at 0.2 fF/um
-
+* Four amplifiers side by side
 Xamp0 VDD VSS track reset sn0 vh vl dout0 rom_sa_amp
 Xamp1 VDD VSS track reset sn1 vh vl dout1 rom_sa_amp
 Xamp2 VDD VSS track reset sn2 vh vl dout2 rom_sa_amp

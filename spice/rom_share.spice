@@ -21,12 +21,10 @@ Xfs_t_p fs_t fs_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=
 * Latch clock for the six address latches
 Xp_pchg_n p_pchg pchg_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ about 15 fF: 5.1 um of latch clocks and 8 fF of wire; the address is steady long before the latches close, so a minimum device's edge serves
 Xp_pchg_p p_pchg pchg_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
-Cw_p_pchg p_pchg VSS 8f $ 40 um at 0.2 fF/um
 
 * Dummy precharge
 Xp_pchgb_n p_pchgb p_pchg VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ the K joined dummies' precharge gates, their pass junctions and 3 fF of wire, in a 4 ns window: the share bench at ss_cold, which needs full dummies, reads V_CS within 3.6% of ideal
 Xp_pchgb_p p_pchgb p_pchg VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
-Cw_p_pchgb p_pchgb VSS 3f $ 15 um at 0.2 fF/um
 
 * Discharge gate: pchg and not fs_test, 23 NMOS gates
 * Drive dis with one NOR stage from pchg_n and put the static fs_t device at the supply end, so that its
@@ -35,31 +33,26 @@ Xdis_pf dis_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4
 Xdis_p dis pchg_n dis_m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ 23 gates of 0.3 um and 8 fF of wire, emptied inside the 4 ns pchg window at ss_cold (share and read benches)
 Xdis_n dis pchg_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ ends the discharge well before cs rises 1 ns after pchg falls
 Xdis_nf dis fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds dis low in the full-swing test, minimum
-Cw_dis dis VSS 8f $ 40 um at 0.2 fF/um
 
 * Full-swing precharge gate: pchg and fs_test, active low
 Xpre_n1 pre_n pchg pre_m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ five precharge gates only, minimum
 Xpre_n2 pre_m fs_test VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ five precharge gates only, minimum
 Xpre_p1 pre_n pchg VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
 Xpre_p2 pre_n fs_test VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ minimum
-Cw_pre_n pre_n VSS 4f $ 20 um at 0.2 fF/um
 
 * Share gate: cs and not fs_test, as a NOR of cs_n and fs_t like the discharge gate
 Xcsg_pf csg_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
 Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ twelve 0.6 um switches at K = 7, seven pass junctions and 8 fF of wire; V_CS still settles in the cs window at ss_cold (share bench)
 Xp_cs_n p_cs cs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same falling edge as before, which sets the switches' injection into V_CS
 Xcsg_nf p_cs fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds p_cs low in the full-swing test, minimum
-Cw_p_cs p_cs VSS 8f $ 40 um at 0.2 fF/um
 
 * Eval line to the wordline footer, the row pull-ups and the join switch
 Xp_eval_n p_eval eval_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 4.5 um of gate (sixteen 0.15 um row pull-ups, the footer pair, the join switch) and 6 fF of wire, on the access path
 Xp_eval_p p_eval eval_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ twice the NMOS for equal edges
-Cw_p_eval p_eval VSS 6f $ 30 um at 0.2 fF/um
 
 * Sense enable for four amplifiers
 Xp_sae_n p_sae sae_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ the amplifiers' sae chain (1.2 um of gate) and 6 fF of wire; at 0.4/0.8 um this line and the sae_n inverter drew 3.6 fJ a read more (energy bench, tt)
 Xp_sae_p p_sae sae_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ twice the NMOS for equal edges
-Cw_p_sae p_sae VSS 6f $ 30 um at 0.2 fF/um
 
 * Bitline discharge, minimum leakage on a held '1'
 Xbd0 bl0 dis VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um empties a bitline in 4 ns, and leaks little from a held '1'
@@ -114,13 +107,11 @@ Xjr1 sn1 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u 
 Xjr2 sn2 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
 Xjr3 sn3 VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
 
-Cw_bus bus VSS 6f $ 30 um at 0.2 fF/um
 .ends rom_share
 
-* One unit's own switches and wire
+* One unit's own switches
 .subckt rom_share_unit node dis_gate VSS bus cs_gate pre_gate vpre VDD
 Xdis node dis_gate VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um empties a unit in 4 ns with little leakage
 Xpre node pre_gate vpre VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ 0.3 um fills a unit from vpre in the 4 ns pchg window
 Xcs node cs_gate bus VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u $ 0.6 um settles the share in the 3 ns cs window at ss_cold, where the overdrive is about 0.1 V
-Cw node VSS 3f $ 15 um at 0.2 fF/um
 .ends rom_share_unit

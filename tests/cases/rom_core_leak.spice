@@ -1,5 +1,7 @@
 * ROM core with one extra off NMOS on bitline 0, a known leak for the retain bench
 
+.include ../../spice/rom_wires.spice
+
 .subckt rom_core VDD VSS vpre a0 a1 a2 a3 a4 a5 k0 k1 k2 pchg cs eval sae fs_test dout0 dout1 dout2 dout3
 
 Xshare VDD VSS vpre pchg cs eval sae fs_test p_pchg p_pchgb p_cs p_eval p_sae
@@ -24,5 +26,7 @@ Xsa VDD VSS p_sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3 rom_sa
 * Extra leak: 20 um at minimum length, gate on VSS, with small junctions so that the
 * node keeps the capacitance of a data unit
 Xleak bl0 VSS VSS VSS sg13_lv_nmos w=20u l=0.13u ng=1 ad=0.2p as=0.2p pd=1u ps=1u
+
+Xwires VSS sn0 sn1 sn2 sn3 vh vl bus p_pchg p_pchgb p_cs p_eval p_sae rom_wires
 
 .ends rom_core

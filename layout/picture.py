@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ROM array picture"""
+"""Layout picture"""
 
 import argparse
 import os
@@ -12,13 +12,13 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/li
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the drawn ROM array to a PNG picture.")
-    parser.add_argument("gds", nargs="?", default="build/layout/rom_array.gds")
-    parser.add_argument("-o", "--output", default="doc/rom_array.png")
+    parser = argparse.ArgumentParser(description="Render a drawn block to a PNG picture.")
+    parser.add_argument("gds")
+    parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args(argv)
     if not Path(args.gds).is_file():
-        print(f"rom_array_png: {args.gds}: no such layout (make layout)", file=sys.stderr)
+        print(f"picture: {args.gds}: no such layout (make layout)", file=sys.stderr)
         return 1
 
     # Open the layout with the kit's colours
@@ -34,7 +34,7 @@ def main(argv=None):
     box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
     height = round(args.width * box.height() / box.width())
     view.save_image_with_options(args.output, args.width, height, 0, 0, 0, box, False)
-    print(f"rom_array_png: wrote {args.output}, {args.width} x {height} pixels, {Path(args.output).stat().st_size // 1024} KB")
+    print(f"picture: wrote {args.output}, {args.width} x {height} pixels, {Path(args.output).stat().st_size // 1024} KB")
     return 0
 
 
