@@ -70,6 +70,9 @@ test: setup all
 
 signoff: all
 	$(SIGNOFF) run signoff/rom_array.toml -D CODE=$(CODE)
+	$(SIGNOFF) run signoff/rom_sa.toml
+	$(SIGNOFF) run signoff/rom_share.toml -D CODE=$(CODE)
+	$(SIGNOFF) run signoff/rom_dummy.toml -D CODE=$(CODE)
 	$(SIGNOFF) run signoff/rom.toml -D CODE=$(CODE)
 
 clean:

@@ -1,7 +1,7 @@
 * Read path at a static K, reading word 56
 
 * The drawn block under test comes from signoff; the others are the schematics
-.include ../spice/rom_core.spice
+.include ../spice/rom_wires.spice
 .include ../spice/rom_share.spice
 .include ../spice/rom_dummy.spice
 .include ../spice/rom_sa.spice
@@ -38,7 +38,21 @@ Xb_k0 k0 k_src0 vdd_bench 0 sg13g2_buf_1
 Xb_k1 k1 k_src1 vdd_bench 0 sg13g2_buf_1
 Xb_k2 k2 k_src2 vdd_bench 0 sg13g2_buf_1
 
-Xcore VDD 0 vpre a0 a1 a2 a3 a4 a5 k0 k1 k2 pchg cs eval sae fs_test dout0 dout1 dout2 dout3 rom_core
+* Blocks, placed as rom_core places them, so that each deck can load the nets between them
+Xshare VDD 0 vpre pchg cs eval sae fs_test p_pchg p_pchgb p_cs p_eval p_sae
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ sn0 sn1 sn2 sn3 bh bll vh vl bus rom_share
+Xdummy VDD 0 vpre p_pchgb p_cs k0 k1 k2 dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bus rom_dummy
+Xwldrv VDD 0 p_pchg p_eval a2 a3 a4 a5
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rom_wldrv
+Xcolmux VDD 0 p_pchg a0 a1
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ sn0 sn1 sn2 sn3 rom_colmux
+Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ dbl0 dbl1 dbl2 dbl3 dbl4 dbl5 dbl6 dbl7 bh bll 0 rom_array
+Xsa VDD 0 p_sae sn0 sn1 sn2 sn3 vh vl dout0 dout1 dout2 dout3 rom_sa
+Xwires 0 sn0 sn1 sn2 sn3 vh vl bus p_pchg p_pchgb p_cs p_eval p_sae rom_wires
 Xl_dout0 dout0_load dout0 vdd_bench 0 sg13g2_buf_1
 Xl_dout1 dout1_load dout1 vdd_bench 0 sg13g2_buf_1
 Xl_dout2 dout2_load dout2 vdd_bench 0 sg13g2_buf_1

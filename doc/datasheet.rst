@@ -725,12 +725,76 @@ instance onto the kit's sg13g2_lgcp_1.
 Layout
 ------
 
-layout/rom_array.py draws the 16 x 26 array with klayout.db from the same code reader that writes the
-netlist. The program contact is the only shape that depends on the code, so every column has the same
-drain load. The generated netlist is the LVS reference, and every row of signoff/rom.toml simulates the
-extracted array (capacitance only). The periphery is not drawn.
+The array and the three blocks whose matching sets V_CS, V_REF and the offset are drawn. Each has a short
+klayout.db script in layout/, which places the kit's MOS and MIM PCells one at a time from the sizes of the
+schematic, and ``make layout`` writes every GDS under build/layout/. The schematics are the LVS references
+and hold devices only. The wordline driver and the column multiplexer are not drawn.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 16 18 16 50
+
+   * - Block
+     - Size (um)
+     - Wiring (fF)
+     - Matching
+   * - rom_array
+     - 27.87 x 13.11
+     - not listed
+     - one drain load on every column, the code in the program contacts alone
+   * - rom_sa
+     - 58.50 x 21.30
+     - 221.8
+     - each amplifier's inputs and stubs in one common-centroid row with end dummies, the latch mirrored
+       with its out lines crossed once, equal gate nets, VSS shields between the inputs
+   * - rom_share
+     - 33.08 x 12.70
+     - 70.1
+     - one unit cell for the six units, C_H and C_L side by side, the discharge row at the bitline pitch
+   * - rom_dummy
+     - 68.83 x 40.58
+     - 389.9
+     - one unit cell with its enable for the eight dummies, eight routes of 49.25 um with shields
+
+Wiring is the total capacitance of the extracted netlist (capacitance only), from ``signoff run`` of the
+block's own configuration on this revision. DRC finds no error in any block and LVS matches each.
+
+The floorplan puts each block where rom_core joins it to the array, with the array's left VSS column at
+x = 0 and its bottom edge at y = 0. The column multiplexer (not drawn) takes the 8 um under the data columns.
+
+.. list-table:: Floorplan and block edges
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Block
+     - Place (um)
+     - Nets at its edges
+   * - rom_share
+     - x -10.1 to 23.0, y -20.7 to -8.0
+     - top: bl0 to bl15, bh, bll on Metal2 at the array's 1 um pitch (x = 1 to 18); left: eval, sae, cs,
+       pchg, fs_test, vpre on Metal3; bottom: p_pchg, p_pchgb, p_cs, p_eval, p_sae, bus, then sn0 to sn3
+       at a 1.5 um pitch, vh and vl
+   * - rom_sa
+     - x -15.0 to 43.5, y -44.0 to -22.7
+     - top: sn0 to sn3 on Metal2 at a 12 um pitch; bottom: dout0 to dout3 at the same pitch; left: sae,
+       vl and vh on Metal3, whose lines run the block's width
+   * - rom_dummy
+     - x -12.7 to 56.1, y 13.1 to 53.7, mirrored so that its port edge faces the array's top
+     - port edge: dbl0 to dbl7 on Metal2 at the array's 1 um pitch (x = 19 to 26), on the dummy columns'
+       top ends; left: bus, vpre, p_cs, p_pchgb, k0 to k2 on Metal2
+
+The nets between blocks keep estimated capacitance in spice/rom_wires.spice, which rom_core places, with
+their floorplan lengths at 0.2 fF/um. The dummies' 49.25 um routes are drawn, and each sense-node route
+is estimated at that same length (0.124 fF/um, as the drawn route extracts), so that the top routing
+matches every sense node to its copy.
 
 .. image:: rom_array.png
+
+.. image:: rom_sa.png
+
+.. image:: rom_share.png
+
+.. image:: rom_dummy.png
 
 Building the macro for your own code
 ------------------------------------
@@ -748,7 +812,12 @@ read of every word holds only for the code that it was run with, so sign off you
 What was not run
 ----------------
 
-- The periphery is not drawn, so its wires are estimated (0.2 fF/um on the lengths in the netlists).
+- The wordline driver, the column multiplexer and the top routing are not drawn. Their wires and the
+  nets between blocks are estimated (spice/rom_wires.spice, 0.2 fF/um on the floorplan's lengths), and
+  the column multiplexer's own wiring is missing from the data side while the dummies' copies of it are
+  drawn.
+- The block configurations simulate the rest of the read path as schematics, with the other drawn blocks'
+  extracted wiring as lumped capacitors on their nets (benches/reference.sp and benches/swing.sp).
 - The offset row is judged at tt in CI. The other corners come from ``make sa-records``, which was not rerun
   after the SR latches and output buffers were made smaller; those devices come after the decision, and
   the offset crossings of ``make crossings`` on this revision match the earlier record within 0.02 mV, but
@@ -785,8 +854,8 @@ Plots
    * - doc/read_waveform.png
      - model/plots.py
      - ``make records plots``
-   * - doc/rom_array.png
-     - layout/rom_array_png.py
+   * - doc/rom_array.png, rom_sa.png, rom_share.png, rom_dummy.png
+     - layout/picture.py
      - ``make picture``
 
 Runs

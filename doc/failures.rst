@@ -279,3 +279,35 @@ Energy bench over its time limit
 With the machine loaded by other runs, ``signoff sim signoff/rom.toml energy --corner tt`` passed its
 10-minute limit. The same deck run by hand took 560 s, and a 0.2 us cut of it took the same time with the
 old and new netlists, so the design did not slow it. The bench's limit is now 25 minutes.
+
+Drawn amplifier offset from its latch wiring
+--------------------------------------------
+
+The first drawing of rom_sa passed DRC and LVS, and its six gate nets agreed within 0.006 fF, yet its
+offset without mismatch was -25 to -36 mV against -1.75 mV for the schematic (``offset`` bench of
+signoff/rom_sa.toml, tt and ff_hot). The cross-coupled out_sn and out_ref lines sat at two heights, so
+out_sn carried 0.38 fF more than out_ref, 0.87 fF more coupling from track, and inner_sn 0.28 fF more
+coupling from tail. The weak tail integrates the input current onto those nodes, so the heavier side
+decides late and loses. The out lines now cross once between the clears, every latch pin is mirrored,
+the tail's wiring is mirrored in metal and VSS shields sit between the input devices and beside the gate
+spines, so each pair agrees within 0.03 fF. The offset came to -2.25 to +0.75 mV at tt.
+
+Dummy enables drawn at the decode
+---------------------------------
+
+The first drawing of rom_dummy placed the seven enable cells with the K decode at one end of the bank,
+so every dummy's switch gate and precharge gate ran back along a bundle of Metal4 tracks. The extraction
+gave 59 fF on p_cs, 56 fF on p_pchgb and 28 to 43 fF on each gate_j and pchgb_j, all lines that switch in
+every read, and the energy bench at tt read 893 fJ against 378 fJ with the schematic blocks. Each enable
+now sits under its own unit, and p_cs and p_pchgb run as single lines along the row beside static lines,
+which brought the switched wiring at K = 2 from about 260 fF to 63 fF.
+
+Dummy ports at the unit pitch
+-----------------------------
+
+The first drawing of rom_dummy brought each dummy's route out at the 8.4 um pitch of its unit, while the
+array's dummy columns sit at a 1 um pitch. The top routing would have needed fan-out wires of 0 to 26 um,
+a different load on every dummy. The ports now sit at the array's pitch above units 3 and 4, and each
+route is 49.25 um of Metal2 with folds over its own unit and shield lines 0.8 um away, so the eight dbl
+nodes extract within 0.27 fF of each other (dbl0 the highest). The data sense-node routes are estimated
+at the same length in spice/rom_wires.spice.

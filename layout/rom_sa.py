@@ -34,9 +34,9 @@ VDD_LOW = 500
 P_LOW = 2000  # tier B PMOS tops
 LEVEL_QB, LEVEL_Q, LEVEL_OUTB_LOW = 2600, 3200, 3800
 N_LOW = 4400  # tier B NMOS bottoms
+CHAIN_N_LOW, CHAIN_PAD = 4100, 3650  # wide chain pull-downs in tier B, 0.3 um below the tap pSD
 BRIDGE_LOW = 5055
 VSS_MID = 5600
-BRIDGE_CHAIN = 6125
 N_HIGH = 6500  # tier A NMOS tops
 LEVEL_TRACK, LEVEL_OUT_LOW, LEVEL_OUT_HIGH = 7100, 7700, 8300
 LEVEL_OUTB, LEVEL_INNER, LEVEL_RESET = 8900, 9500, 10100
@@ -283,7 +283,7 @@ def draw_amp(layout):
         vline(cell, 4, x, VSS_MID, SHIELD_TOP)
 
     # Tier A: tail, clears, latch and inverters
-    tail = Device(cell, "pmos", 0.15, 0.25, AXIS, P_HIGH)
+    tail = Device(cell, "pmos", 0.45, 0.25, AXIS, P_HIGH)
     tail.extend("a", VDD_MID)
     tail.pin("b", LATCH_PAD, 2)
     hline(cell, 2, tail.sx("b"), AXIS, LATCH_PAD)
@@ -411,7 +411,7 @@ def draw_amp(layout):
 
 
 def draw_chain(cell):
-    """sae chain in the latch tier left of the first amplifier."""
+    """sae chain left of the first amplifier, with its wide pull-downs below the VSS row."""
     k = [PITCH // 2 + PITCH * i for i in range(6)]
 
     # tail_on = NOT(reset)
@@ -428,13 +428,9 @@ def draw_chain(cell):
 
     # track = NOR(sae, tail_on)
     track_pa = Device(cell, "pmos", 0.3, 0.13, k[1], P_HIGH)
-    track_na = Device(cell, "nmos", 0.3, 0.13, k[1], N_HIGH, "top")
-    join_gates(track_pa, track_na)
     track_pa.extend("a", VDD_MID)
-    track_na.extend("a", VSS_MID)
-    track_na.pin("b", LEVEL_TRACK)
-    track_na.gate_to(LEVEL_INNER, pad_x(track_na, False))
-    stack(cell, pad_x(track_na, False), LEVEL_INNER, 2, 3)
+    track_pa.gate_to(LEVEL_INNER, pad_x(track_pa, False))
+    stack(cell, pad_x(track_pa, False), LEVEL_INNER, 2, 3)
     track_pb = Device(cell, "pmos", 0.3, 0.13, k[2], P_HIGH)
     track_nb = Device(cell, "nmos", 0.15, 0.13, k[2], N_HIGH, "top")
     join_gates(track_pb, track_nb)
@@ -463,26 +459,42 @@ def draw_chain(cell):
 
     # reset = NAND(sae, track_b)
     reset_pb = Device(cell, "pmos", 0.15, 0.13, k[4], P_HIGH)
-    reset_nb = Device(cell, "nmos", 0.3, 0.13, k[4], N_HIGH, "top")
-    join_gates(reset_pb, reset_nb)
     reset_pb.extend("a", VDD_MID)
     reset_pb.pin("b", LEVEL_RESET)
-    reset_nb.extend("a", VSS_MID)
-    reset_nb.gate_to(LEVEL_OUT_HIGH, pad_x(reset_nb, False))
-    stack(cell, pad_x(reset_nb, False), LEVEL_OUT_HIGH, 2, 3)
-    hline(cell, 3, trackb_n.sx("b"), pad_x(reset_nb, False), LEVEL_OUT_HIGH)
+    reset_pb.gate_to(LEVEL_OUT_HIGH, pad_x(reset_pb, False))
+    stack(cell, pad_x(reset_pb, False), LEVEL_OUT_HIGH, 2, 3)
+    hline(cell, 3, trackb_n.sx("b"), pad_x(reset_pb, False), LEVEL_OUT_HIGH)
     reset_pa = Device(cell, "pmos", 0.3, 0.13, k[5], P_HIGH)
-    reset_na = Device(cell, "nmos", 0.3, 0.13, k[5], N_HIGH, "top")
-    join_gates(reset_pa, reset_na)
     reset_pa.extend("a", VDD_MID)
-    reset_pa.extend("b", reset_na.b.top)
-    reset_na.extend("b", reset_pa.b.bottom)
-    stack(cell, reset_na.sx("b"), LEVEL_RESET, 1, 3)
-    reset_na.gate_to(LEVEL_INNER, pad_x(reset_na, False))
-    stack(cell, pad_x(reset_na, False), LEVEL_INNER, 2, 3)
-    reset_nb.extend("b", BRIDGE_CHAIN)
-    reset_na.extend("a", BRIDGE_CHAIN)
-    bridge(cell, reset_nb.b, reset_na.a, BRIDGE_CHAIN)
+    reset_pa.pin("b", LEVEL_RESET)
+    reset_pa.gate_to(LEVEL_INNER, pad_x(reset_pa, False))
+    stack(cell, pad_x(reset_pa, False), LEVEL_INNER, 2, 3)
+
+    # Place the 1 um pull-downs in tier B below the chain, where the full width fits under the
+    # VSS row. Each gate rises in Metal2 to its PMOS partner's pad.
+    middle = CHAIN_N_LOW + 500
+    track_na = Device(cell, "nmos", 1.0, 0.13, k[1], CHAIN_N_LOW)
+    track_na.extend("a", VSS_MID)
+    track_na.pin("b", middle, 2)
+    vline(cell, 2, track_na.sx("b"), middle, LEVEL_TRACK)
+    stack(cell, track_na.sx("b"), LEVEL_TRACK, 2, 3)
+    track_na.gate_to(CHAIN_PAD, pad_x(track_na, False))
+    vline(cell, 2, pad_x(track_na, False), CHAIN_PAD, LEVEL_INNER)
+
+    reset_nb = Device(cell, "nmos", 1.0, 0.13, k[4], CHAIN_N_LOW)
+    reset_nb.extend("a", VSS_MID)
+    reset_nb.gate_to(CHAIN_PAD, pad_x(reset_nb, False))
+    vline(cell, 2, pad_x(reset_nb, False), CHAIN_PAD, LEVEL_OUT_HIGH)
+
+    # Keep the reset riser in Metal4 and 50 nm left of the PMOS drain, clear of the first
+    # amplifier's VSS stack and of the sae riser in Metal2.
+    reset_na = Device(cell, "nmos", 1.0, 0.13, k[5] - 50, CHAIN_N_LOW)
+    reset_na.gate_to(CHAIN_PAD, pad_x(reset_pa, False))
+    vline(cell, 2, pad_x(reset_pa, False), CHAIN_PAD, LEVEL_INNER)
+    stack(cell, reset_na.sx("b"), middle, 1, 4)
+    vline(cell, 4, reset_na.sx("b"), middle, LEVEL_RESET)
+    stack(cell, reset_na.sx("b"), LEVEL_RESET, 3, 4)
+    bridge(cell, reset_nb.b, reset_na.a, middle)
 
     # sae enters at the left edge
     hline(cell, 3, 200, pad_x(reset_na, False), LEVEL_INNER)

@@ -319,7 +319,7 @@ COLUMNS = [
     ("p_pchg", 0.15, 0.3, "VSS", "p_pchgb", "VDD", "p_pchgb"),
     ("cs", 0.3, 0.5, "VSS", "cs_n", "VDD", "cs_n"),
     ("fs_t", 0.15, 2.0, "VSS", "p_cs", "VDD", "csg_m"),
-    ("cs_n", 0.5, 0.5, "VSS", "p_cs", "csg_m", "p_cs"),
+    ("cs_n", 0.5, 1.5, "VSS", "p_cs", "csg_m", "p_cs"),
     ("eval", 0.3, 0.5, "VSS", "eval_n", "VDD", "eval_n"),
     ("eval_n", 0.3, 0.6, "VSS", "p_eval", "VDD", "p_eval"),
     ("sae", 0.3, 0.5, "VSS", "sae_n", "VDD", "sae_n"),

@@ -56,7 +56,9 @@ def environment():
 
 
 def switch_device(netlist):
-    """The share switch's sizes, as rom_share_unit places it."""
+    """The share switch's sizes, as rom_share_unit places it in the schematic. The extracted netlist
+    of the drawn rom_share is flat, so the sizes come from spice/rom_share.spice, which LVS holds to
+    the layout."""
     text = Path(netlist).read_text()
     unit = re.search(r"^\.subckt rom_share_unit .*?^\.ends", text, re.M | re.S | re.I)
     if not unit:
@@ -472,7 +474,7 @@ def main():
     vdd, folder = float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"))
-    device = switch_device(env["SIGNOFF_NETLIST"])
+    device = switch_device(ROOT / "spice" / "rom_share.spice")
 
     # Units
     run(units_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd), "units", folder)

@@ -26,7 +26,7 @@ Xcap_stub1 VDD stub1 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p p
 Xcap_stub2 VDD stub2 VDD VDD sg13_lv_pmos w=0.4u l=0.4u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u $ copy of Xcap_sn1
 
 * tail and inputs
-Xtail tail reset VDD VDD sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak, so the inputs integrate longer; sets the decision time, about 2.4 ns at ss_cold
+Xtail tail reset VDD VDD sg13_lv_pmos w=0.45u l=0.25u ng=1 ad=0.135p as=0.135p pd=1.5u ps=1.5u $ sets the decision time; at 0.15 um the drawn inner and out wiring brought sae to dout to 4.1 ns at ss_cold, 2.6 ns at 0.45 um with the chain drivers below
 Xin_sn1 inner_sn gate_sn1 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2: at 0.2 um2 the offset sigma reached 14.5 mV at ff_hot
 Xin_sn2 inner_sn gate_sn2 tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
 Xin_h inner_ref gate_h tail VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 ad=0.48p as=0.48p pd=3.8u ps=3.8u $ 0.4 um2 for offset
@@ -74,7 +74,7 @@ Xout_p dout qb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2
 * off before track clears the latches, so no tail ever drives a clear device.
 
 * track = NOR(sae, tail_on)
-Xtrack_na track sae VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ isolates all 24 gates; its edge starts the decision
+Xtrack_na track sae VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ isolates all 24 gates over 31 fF of drawn track line; its edge starts the decision
 Xtrack_nb track tail_on VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, sae already holds track low
 Xtrack_pa track_mid sae VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ slow rise is harmless, the next read is 12 ns away
 Xtrack_pb track tail_on track_mid VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ slow rise is harmless, the next read is 12 ns away
@@ -82,8 +82,8 @@ Xtrackb_n track_b track VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0
 Xtrackb_p track_b track VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ one gate delay, minimum
 
 * reset = NAND(sae, track_b)
-Xreset_na reset sae reset_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ four 0.15 um tails and the wire
-Xreset_nb reset_mid track_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ four 0.15 um tails and the wire
+Xreset_na reset sae reset_mid VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ four 0.45 um tails and 9 fF of drawn reset line
+Xreset_nb reset_mid track_b VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ four 0.45 um tails and 9 fF of drawn reset line
 Xreset_pa reset sae VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u $ turns the tails off as sae falls
 Xreset_pb reset track_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum, sae already holds reset high
 Xtailon_n tail_on reset VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ minimum

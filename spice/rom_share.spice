@@ -42,7 +42,7 @@ Xpre_p2 pre_n fs_test VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p
 
 * Share gate: cs and not fs_test, as a NOR of cs_n and fs_t like the discharge gate
 Xcsg_pf csg_m fs_t VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ static header, wide so that the stack rises almost as fast as one 1 um device
-Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ twelve 0.6 um switches at K = 7, seven pass junctions and 8 fF of wire; V_CS still settles in the cs window at ss_cold (share bench)
+Xp_cs_p p_cs cs_n csg_m VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u $ twelve 0.6 um switches at K = 7 and about 32 fF of drawn and estimated wire to the dummy bank; at 0.5 um the dummies' switches clipped near 0.35 V at ss_cold
 Xp_cs_n p_cs cs_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same falling edge as before, which sets the switches' injection into V_CS
 Xcsg_nf p_cs fs_t VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u $ holds p_cs low in the full-swing test, minimum
 

@@ -21,7 +21,7 @@ Cbus bus VSS 16.8f $ 84 um
 
 * Phase lines out of rom_share's bottom edge
 Cp_pchg p_pchg VSS 8f $ 40 um to the address latches
-Cp_pchgb p_pchgb VSS 16.4f $ 82 um to rom_dummy
+Cp_pchgb p_pchgb VSS 15.2f $ 76 um to rom_dummy
 Cp_cs p_cs VSS 16.4f $ 82 um to rom_dummy
 Cp_eval p_eval VSS 6f $ 30 um to the wordline footer
 Cp_sae p_sae VSS 7.3f $ 36.5 um to rom_sa's left edge

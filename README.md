@@ -71,9 +71,10 @@ Two commands do everything on a fresh machine:
 | `make read` | builds the array netlist, the array layout and the logic, then runs the read bench at the typical corner (`CORNER=ss_cold` for another) |
 | `make test` | installs pytest if it is missing, builds the same, and runs the script, layout and logic tests |
 
-`.ci/run` calls `make test`, then runs `signoff run` on signoff/rom_array.toml (the drawn array alone: DRC,
-LVS, extraction and its retention row) and on signoff/rom.toml (every row at every corner), prints the time
-of each, and prints `signoff/pending`. `make bench BENCH=share` runs any other bench at one corner, and
+`.ci/run` calls `make test`, then runs `signoff run` on signoff/rom.toml (every row at every corner, with
+the four drawn blocks extracted) and on the configuration of each drawn block alone (DRC, LVS, extraction
+and its own rows): rom_array.toml, rom_sa.toml, rom_share.toml and rom_dummy.toml. It prints the time of
+each and `signoff/pending`. `make bench BENCH=share` runs any other bench at one corner, and
 `make crossings` runs the block benches at the crossing corners, `make sa-records` the amplifier offset
 and noise at every corner, and `make records plots` the model's read-fail record and the datasheet's plots (`make plots` installs
 matplotlib if it is missing).
@@ -151,12 +152,12 @@ time (doc/design_review.rst, T7 under "Recorded runs").
 | Folder | Content |
 |---|---|
 | code/ | the ROM contents, rom.hex (64 lines of one hex digit, address 0 first) |
-| spice/ | one block a file: rom_wldrv, rom_colmux, rom_share, rom_dummy, rom_sa (the four amplifiers) and rom_core |
+| spice/ | one block a file: rom_wldrv, rom_colmux, rom_share, rom_dummy, rom_sa (the four amplifiers), rom_wires (the estimated wires between blocks) and rom_core |
 | scripts/ | rom_array.py, the code reader and array netlist writer (build/rom_array.spice) |
-| layout/ | rom_array.py, the klayout.db script that draws the array from the code, and rom_array_png.py |
+| layout/ | one klayout.db script a drawn block: rom_array.py (the array, from the code), rom_sa.py, rom_share.py and rom_dummy.py, and picture.py for the documents' PNGs |
 | rtl/ | rom_cal.sv, the start-up search and address mux |
 | benches/ | ngspice decks, the co-simulation harness, the figures script and crossings.toml |
 | flow/ | make fragments for the logic builds and the crossing runs, and rom_cal's stock-flow script, configuration and constraints |
-| signoff/ | rom.toml and rom_array.toml, their locked limits and the pending list |
+| signoff/ | rom.toml, and one configuration for each drawn block (rom_array, rom_sa, rom_share, rom_dummy), their locked limits and the pending list |
 | tests/ | script tests, logic tests, cases and planted faults |
 | doc/ | design review and design failures |
