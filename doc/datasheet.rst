@@ -203,9 +203,9 @@ the reset test (tests/logic/tb_reset.sv) holds to known outputs from reset.
 Specification
 -------------
 
-Every circuit figure below comes from the extracted array (the drawn 16 x 26 array, capacitance only) with
-the periphery as schematics, from the CI run of ``signoff run signoff/rom.toml`` named under "Runs" at the
-end. The model figure comes from the Python model against the same transistors. The flow figures come
+Every circuit figure below comes from the extracted array and the three drawn read-path blocks (rom_sa,
+rom_share, rom_dummy; capacitance only), with the wordline driver and column multiplexer as schematics and
+the wires between blocks estimated, from the clean-clone CI run of 5cdf26c named under "Runs" at the end. The model figure comes from the Python model against the same transistors. The flow figures come
 from standard cells with extracted wires.
 
 .. list-table::
@@ -234,53 +234,53 @@ from standard cells with extracted wires.
      - mismatch bench, extracted array
    * - Access time, eval to 90% (access_time)
      - 6 ns
-     - 4.74 ns worst, 3.87 ns at tt
+     - 5.55 ns worst, 4.35 ns at tt
      - ss_cold
      - read bench, extracted array
    * - V_CS against K/(M+1+K)·VDD (vcs_error)
      - 12%
-     - 3.6% worst, 1.7% at tt
-     - ss_cold
+     - 2.9% worst, 2.2% at tt
+     - sf_hot
      - share bench, extracted array
    * - abs(V_REF - V_CS/2) (vref_error)
      - 25 mV
-     - 7.2 mV worst, 5.6 mV at tt
+     - 9.0 mV worst, 7.6 mV at tt
      - ss_cold
      - share bench, extracted array
    * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
      - 12 mV
-     - 5.63 mV
+     - 6.72 mV
      - tt
-     - offset bench, schematic
+     - offset bench, drawn amplifiers
    * - A '1' kept through 10 ns of evaluate (one_retention)
      - 85%
-     - 102.9%
+     - 99.8%
      - ff_hot
      - retain bench, extracted array
    * - Supply power at 50 MHz (supply_power)
      - 50 uW
-     - 20.98 uW (goal 20 uW, pending)
+     - 39.0 uW (goal 20 uW, pending)
      - tt
      - read bench, extracted array
    * - Read energy against a full-swing read (read_energy_ratio, stretch)
      - 50%
-     - 93.1%, missed
+     - 97.8%, missed
      - tt
      - energy bench, extracted array
    * - rom_core's read energy, word 0x0 (read_energy)
      - 0.40 pJ
-     - 0.378 pJ
+     - 0.729 pJ, missed and pending
      - tt
      - energy bench, extracted array
    * - dout settled before the clk edge that samples it (printed, no row)
      - above 0
-     - 5.76 ns least, 6.63 ns at tt
+     - 4.93 ns least, 6.13 ns at tt
      - ss_cold
      - read bench, extracted array
    * - Model against the transistors on V_CS, K = 1 to 7 (model_vcs)
      - 10%
-     - 6.9% worst, 4.8% at tt
-     - ss_cold
+     - 7.0% worst, 4.0% at tt
+     - fs_cold
      - model bench: model, and the extracted array
    * - Wordline and column select faults (column_decode)
      - 0
@@ -313,10 +313,12 @@ from standard cells with extracted wires.
      - ff_hot
      - array bench, extracted array
 
-The read energy stretch row is missed, and the 20 uW goal on the supply power stands in signoff/pending. The
-next section gives the reasons.
+The read energy stretch row and the read_energy row are missed, and both stand in signoff/pending with the
+20 uW goal on the supply power. Drawing the amplifiers and the dummy bank added about 215 fF of switched
+wire, which the schematic estimates did not hold (doc/design_review.rst, "Drawn read path"). The supply
+power is still inside its 50 uW row at tt. The next section's tables are those of the schematic blocks.
 
-.. list-table:: The read bench at each corner, all 64 words after calibration (CI run, extracted array)
+.. list-table:: The read bench at each corner, all 64 words after calibration (CI run of 5cdf26c, drawn blocks)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -327,35 +329,41 @@ next section gives the reasons.
      - Supply power (uW)
    * - tt
      - 0
-     - 3.87
-     - 6.63
-     - 20.98
+     - 4.35
+     - 6.13
+     - 39.02
    * - ss_cold
      - 0
-     - 4.74
-     - 5.76
-     - 16.24
+     - 5.55
+     - 4.93
+     - 30.83
    * - ff_hot
      - 0
-     - 3.53
-     - 6.97
-     - 28.11
+     - 3.82
+     - 6.68
+     - 50.63
    * - sf_hot
      - 0
-     - 4.26
-     - 6.24
-     - 17.27
+     - 4.80
+     - 5.69
+     - 31.93
    * - fs_cold
      - 0
-     - 4.28
-     - 6.22
-     - 16.66
+     - 4.94
+     - 5.54
+     - 31.04
 
-At the ss, 1.08 V, 105 C crossing the read bench gives 0 misread words, access 4.84 ns and dout settled
-5.66 ns before the sampling edge (``signoff sim benches/crossings.toml read --corner ss_hot``).
+At the ss, 1.08 V, 105 C crossing the read bench gave 0 misread words, access 4.84 ns and dout settled
+5.66 ns before the sampling edge with the schematic blocks (``signoff sim benches/crossings.toml read
+--corner ss_hot``). The crossings were not rerun with the drawn blocks.
 
 Power and energy
 ----------------
+
+With the drawn blocks, the CI run of 5cdf26c gives rom_core 39.0 uW at tt in the read bench and 729.0 fJ in
+the energy bench (amplifiers 281.2 fJ, phases 314.2 fJ, bitlines 89.3 fJ, wordline 41.2 fJ, column 3.0 fJ,
+dummies 0.1 fJ). The rest of this section was measured with the schematic blocks and estimated wires before
+the blocks were drawn, and was not rerun.
 
 The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads
 every word of the code (20.98 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` on this revision,
@@ -861,9 +869,14 @@ Plots
 Runs
 ----
 
-The specification table is the clean-clone CI run of 2615487 named here, on the extracted array with
-schematic periphery. The commits after it changed documents, records and the planted column fault's patch. The other figures come from the runs
-below, on the same design:
+The specification table is the clean-clone CI run of 5cdf26c, on the extracted array and the three drawn
+blocks. ``.ci/run`` on a clean clone with an empty HOME exited 1 after 78 minutes (signoff/rom.toml 69,
+rom_array 1, rom_dummy 2, rom_sa 5, rom_share 1): every row was met but read_energy, which stands pending,
+the four block configurations gave SIGNOFF PASS with the planted amplifier fault caught, and the planted
+dummy fault was not caught, because its patch changed the dummy schematic, which the drawn bank no longer
+simulates. The patch now changes the layout script (doc/failures.rst); that change was checked with one
+model run at tt on a patched copy (model_vcs 42.0% against 4.0% without it) and not with a whole CI run. The runs below are earlier ones, with the schematic
+blocks:
 
 .. list-table::
    :header-rows: 1

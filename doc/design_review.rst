@@ -718,6 +718,172 @@ wire leaves, so about 9 fJ), and four decoded dis lines
 with their wire and gates would take back part of that, so it cannot close 19 fJ either. The target stands
 in signoff/pending as a goal on the supply_power figure, with 20.98 uW.
 
+Drawn read path (S4, S5, S6)
+----------------------------
+
+rom_sa, rom_share and rom_dummy are drawn by layout/rom_sa.py, layout/rom_share.py and layout/rom_dummy.py,
+each with its own configuration (signoff/rom_sa.toml, rom_share.toml, rom_dummy.toml) that checks DRC, LVS
+and extraction and runs one short bench on the block, and signoff/rom.toml simulates all three extracted.
+Their schematics lost their wire capacitors, and the nets between blocks moved to spice/rom_wires.spice at
+the floorplan's lengths (datasheet, "Layout"). The dummies' route copies are drawn at 49.25 um, so each
+sense-node route is estimated at that length and at the 0.124 fF/um that the drawn copy extracts.
+
+Drawing changed the design in four places, each found by a bench and recorded in doc/failures.rst:
+
+- The first amplifier drawing had an offset of -25 to -36 mV without mismatch from unequal latch wiring.
+  The balanced drawing gives -1.25 to +1.25 mV at tt (``signoff sim signoff/rom_sa.toml offset
+  --samples 0``), against -1.75 mV for the schematic.
+- The first dummy bank put 260 fF of switched wire on p_cs, p_pchgb and the enables, and its ports sat at
+  the unit pitch. The enables now sit under their units and the ports at the array's pitch with eight equal
+  routes.
+- The drawn inner, out, track and reset wiring slowed sae to dout from 2.2 ns to 4.1 ns at ss_cold, and the
+  read bench's access time reached 6.87 ns at ss_cold, over the 6 ns limit (``signoff run
+  signoff/rom.toml`` on the first cuts). The amplifier tails went from 0.15 to 0.45 um and the chain's
+  track and reset pull-downs from 0.3 to 1.0 um, which brought sae to dout to 2.61 ns and the access time
+  to 5.54 ns at ss_cold, 4.79 ns at sf_hot and 4.94 ns at fs_cold (single read runs before the p_cs change
+  below).
+- With about 32 fF of drawn and estimated wire on p_cs, the joined dummies' switches clipped near 0.35 V at
+  ss_cold, and the model bench's worst error reached 21.6% at K = 7. The p_cs pull-up went from 0.5 to
+  1.5 um, which lifted V_CS at K = 7 from 0.350 to 0.404 V in the model's core deck at ss_cold, against
+  0.431 V from the model.
+
+.. list-table:: Dummy against data unit, units bench at K = 2, extracted array
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Schematic blocks, estimated wires (c_dummy / c_unit, fF)
+     - Drawn blocks, before the p_cs change
+     - Ratio before and after
+   * - tt
+     - 31.93 / 32.62
+     - 44.61 / 42.04
+     - 0.979, 1.061
+   * - ss_cold
+     - 31.18 / 32.50
+     - 44.69 / 41.69
+     - 0.959, 1.072
+   * - ff_hot
+     - 30.46 / 30.83
+     - 43.76 / 41.57
+     - 0.988, 1.053
+   * - sf_hot
+     - 32.19 / 32.52
+     - 45.42 / 42.20
+     - 0.990, 1.076
+   * - fs_cold
+     - 31.24 / 32.44
+     - 44.15 / 41.87
+     - 0.963, 1.054
+
+The schematic left the dummy 1 to 4% light, which the share switches' injection filled. The drawn dummy is
+5 to 8% heavy: the column multiplexer is not drawn, so the data side lacks its wiring while each dummy
+carries drawn copies of the multiplexer devices with their wires. V_CS moved from 4 to 5% below ideal to 2
+to 3% above it at tt and ff_hot, well inside the 12% limit, and the trims were left as they are. At ss_cold
+before the p_cs change the dummies ended the share 75 mV above the sense nodes, which is the clipping of the
+last item above.
+
+The block configurations simulate the rest of the read path as schematics. With the dummy bank drawn and
+the other blocks as schematics, the swing bench first read V_CS 18.7% high at K = 2 at ff_hot, because the
+dummies carry copies of drawn data-side wiring that the schematic data side lacks. The block decks now put
+the other drawn blocks' extracted wiring on their nets as lumped capacitors (benches/reference.sp and
+benches/swing.sp name the sums).
+
+.. list-table:: Block configurations before and after drawing (signoff run of each configuration)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Schematic blocks, estimated wires
+     - Drawn block
+   * - offset without mismatch, tt / ff_hot (mV)
+     - -1.75 / -2.25, each amplifier
+     - amp0 -1.25 / -1.75, amp3 +1.25 / +1.25
+   * - offset sigma, 100 samples, tt / ff_hot (mV)
+     - 5.63 at tt (rom.toml)
+     - 6.49 / 8.63
+   * - worst mean offset, 100 samples (mV)
+     - not run
+     - -4.15, amp0 at ff_hot
+   * - abs(V_REF - V_CS/2), ss_cold / ff_hot (mV)
+     - 1.68 / 4.77
+     - 3.96 / 9.19
+   * - V_CS error at K = 2, ss_cold / ff_hot (%)
+     - 3.06 / 1.16
+     - 8.23 / 6.18
+   * - worst V_CS error, K = 1 to 7, ff_hot (%)
+     - 3.94
+     - 6.68
+
+The worst mean sits in amplifier 0, beside the sae chain, whose reset line couples more into one of its
+inner nodes, which is why the offset bench reports amplifier 0 as offset_mv. The planted layout fault
+(tests/faults/sa_gate_net_long.patch) runs one input's gate spine on to the sense-node bus. It passes DRC
+and LVS, moves every amplifier by about +9 mV without mismatch (6.75 to 9.75 mV at tt), and sa_systematic
+catches it on two runs.
+
+Read energy with the drawn blocks, energy bench at tt (three recorded attempts):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Design
+     - Total (fJ)
+     - Amplifiers
+     - Phases
+     - Bitlines
+     - Wordline
+     - Column
+   * - schematic blocks, estimated wires
+     - 378.4
+     - 122.8
+     - 144.9
+     - 65.3
+     - 41.8
+     - 3.0
+   * - 1: first cuts of the three blocks
+     - 892.7
+     - 274.2
+     - 493.6
+     - 80.7
+     - 41.1
+     - 3.0
+   * - 2: dummy enables under their units, equal routes
+     - 719.1
+     - 280.6
+     - 305.1
+     - 89.2
+     - 41.2
+     - 3.0
+   * - 3: amplifier tail and inner tracks shortened
+     - 710.5
+     - 270.5
+     - 306.7
+     - 89.2
+     - 41.2
+     - 3.0
+
+Attempt 1 ran with the first estimate of the sense-node routes (3 fF), the later ones with the 49.25 um
+routes. The read_energy row (0.40 pJ) is missed and stands in signoff/pending. The budget held the
+amplifiers' inner and out nodes and the chain lines at zero or a few fF of wire, and the phase lines at
+39 fF. Drawn, each amplifier's tail, inner and out nets carry 5 to 7 fF (a common-centroid row of eight
+1.6 um devices is 12 um wide, and each inner node joins two of them), the four amplifiers' track line
+31 fF, and the phase lines to the dummy bank above the array about 65 fF with the bank's own p_cs and
+p_pchgb. A read at 0.40 pJ would need the amplifiers within about 20 fF of switched wire in all, which
+this input row cannot give, or the dummy bank much nearer the phase logic than the array's dummy columns
+allow. The larger tails and drivers of the access-time fix brought the figure to 729.0 fJ in the CI run of
+5cdf26c (amplifiers 281.2, phases 314.2, bitlines 89.3 fJ).
+
+The CI run of 5cdf26c, with the three blocks drawn, met every row of signoff/rom.toml at every corner and
+under mismatch but read_energy (access 5.55 ns at ss_cold, V_CS 2.9% at sf_hot, V_REF 9.0 mV at ss_cold,
+model 7.0% at fs_cold, offset sigma 6.72 mV at tt), and rom_sa, rom_share and rom_dummy each gave SIGNOFF
+PASS (V_REF 9.34 mV and V_CS 7.07% worst in the block benches). It took 78 minutes on 8 cores, over the 60
+minutes held (S6): signoff/rom.toml alone took 69, against 50 before drawing, because the extracted blocks
+make each whole-macro run about 22% slower (the read at tt took 16.5 CPU minutes against 13.6), and the
+block configurations took 9. The units bench was not rerun after the p_cs change, and ``make crossings``
+was not rerun with the drawn blocks: the share and offset crossing runs that were started beside the CI run
+got no processor time and reached their time-outs.
+
 Recorded runs
 -------------
 

@@ -311,3 +311,31 @@ a different load on every dummy. The ports now sit at the array's pitch above un
 route is 49.25 um of Metal2 with folds over its own unit and shield lines 0.8 um away, so the eight dbl
 nodes extract within 0.27 fF of each other (dbl0 the highest). The data sense-node routes are estimated
 at the same length in spice/rom_wires.spice.
+
+Access time over its limit with the drawn amplifiers
+----------------------------------------------------
+
+With the three blocks drawn, the read bench gave an access time of 6.87 ns at ss_cold against 6 ns, and
+the offset bench's sae to dout 4.12 ns against 2.20 ns on the schematic. Removing the chain lines' wiring
+from the extracted netlist cut it to 3.27 ns, and removing the amplifiers' internal wiring to 2.49 ns: the
+weak 0.15 um tails integrated onto inner and out nodes that now carry 5 to 7 fF each, and the 0.3 um
+pull-downs drove 31 fF of track and 9 fF of reset line. The tails are now 0.45 um and the track and reset
+pull-downs 1.0 um, which gave 2.61 ns from sae to dout and 5.54 ns of access at ss_cold.
+
+Dummy switches clipping on a slow p_cs
+--------------------------------------
+
+With the dummy bank above the array, p_cs carries about 32 fF of drawn and estimated wire, and its 0.5 um
+pull-up no longer brought the joined dummies' switch gates up within the cs window at ss_cold. V_CS
+stopped near 0.35 V from K = 4 up, against the 0.43 V that the model takes from its switch fixture, and
+the model bench's error reached 21.6%. Trial runs on the extracted netlist showed that the pull-up alone
+mattered (1.5 um gave 0.404 V at K = 7, wider enable pass gates nothing), so Xp_cs_p is now 1.5 um.
+
+Planted dummy fault hidden by the drawn bank
+--------------------------------------------
+
+The clean-clone CI run of 5cdf26c did not catch tests/faults/dummy_joins_early.patch. The patch gave the
+second dummy the first one's enables in spice/rom_dummy.spice, but with rom_dummy drawn every row simulates
+the extracted layout, and the schematic is only LVS's reference, which signoff/rom.toml does not check. The
+patch now draws the second dummy's decode gate as the first one's in layout/rom_dummy.py, and the fault's
+build remakes the layout. One model run at tt on a patched copy gave model_vcs 42.0%, against 4.0% in CI.

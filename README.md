@@ -30,23 +30,23 @@ four-input sense amplifier.
 
 ## Headline results
 
-The circuit figures come from the extracted array with the periphery as schematics, on the design with
-the low-energy amplifier, the 100 ps step cap and the phase drivers and wordline path at their floor. The reads, access, V_CS, V_REF, power and energy are from
-the clean-clone CI run named in the datasheet, which gave the same figures as the single
-`signoff sim signoff/rom.toml BENCH --corner CORNER` runs made before it. The other runs are named in the
-table.
+The circuit figures come from the extracted array and the three drawn read-path blocks (rom_sa, rom_share,
+rom_dummy), with the wordline driver and column multiplexer as schematics and the wires between blocks
+estimated (spice/rom_wires.spice). They are from the clean-clone CI run named in the datasheet; the other
+runs are named in the table.
 
 | Result | Figure | Where and how |
 |---|---|---|
-| Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run, extracted array |
-| Access, eval to dout at 90% | 4.74 ns at ss_cold, 3.87 ns at tt (limit 6 ns) | read bench, extracted array |
-| dout settled before the clk edge that samples it | 5.76 ns at ss_cold, 5.66 ns at ss 1.08 V 105 C | read bench, extracted array |
-| V_CS against K/(M+1+K)·VDD | 3.6% at ss_cold, 1.7% at tt (limit 12%) | share bench, extracted array |
-| abs(V_REF - V_CS/2) | 7.2 mV at ss_cold, 5.6 mV at tt (limit 25 mV) | share bench, extracted array |
-| Amplifier offset sigma, 100 samples | 5.63 mV at tt (limit 12 mV) | offset bench, schematic, `make sa-records` |
-| Supply power, all 64 words at 50 MHz | 20.98 uW, rom_core alone (goal 20 uW, pending after three attempts) | tt, read bench, extracted array |
-| Read energy, word 0x0 | 378.4 fJ, rom_core alone (limit 400 fJ) | tt, energy bench, extracted array |
-| Model against the transistors on V_CS | 4.8% at tt, 6.9% at ss_cold (limit 10%) | every corner, model bench in the clean-clone CI run, model and extracted array |
+| Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run |
+| Access, eval to dout at 90% | 5.55 ns at ss_cold, 4.35 ns at tt (limit 6 ns) | read bench |
+| dout settled before the clk edge that samples it | 4.93 ns at ss_cold | read bench |
+| V_CS against K/(M+1+K)·VDD | 2.9% at sf_hot, 1.4% at ss_cold, 2.2% at tt (limit 12%) | share bench |
+| abs(V_REF - V_CS/2) | 9.0 mV at ss_cold, 7.6 mV at tt (limit 25 mV) | share bench |
+| Amplifier offset sigma, 100 samples | 6.72 mV at tt (limit 12 mV), 8.63 mV at ff_hot on the drawn amplifiers alone | offset bench; signoff/rom_sa.toml |
+| Worst mean offset of a drawn amplifier, 100 samples | -4.15 mV, amplifier 0 at ff_hot (limit 5 mV) | signoff/rom_sa.toml |
+| Supply power, all 64 words at 50 MHz | 39.0 uW at tt, rom_core alone (limit 50 uW; goal 20 uW, pending) | read bench |
+| Read energy, word 0x0 | 729.0 fJ at tt, rom_core alone (row 400 fJ, pending after three attempts) | energy bench |
+| Model against the transistors on V_CS | 7.0% at fs_cold, 4.0% at tt (limit 10%) | every corner, model bench |
 
 ## Datasheet
 
@@ -121,6 +121,9 @@ faults of signoff/rom.toml side by side, two corners at a time each.
 | array | 0.3 | crossings | 1 | 0.3 |
 | logic | under 0.1 | none | 1 and the planted guard-step fault | 0.2 |
 | flow | 1.1 (55 s wall on 2 threads) | none | 1 | 1.1 |
+| offset, signoff/rom_sa.toml | about 0.17 a sample | tt and ff_hot, 100 samples each | 200 samples, 2 runs without mismatch, 2 for the planted fault | 35 |
+| reference, signoff/rom_share.toml | about 0.5 | ss_cold and ff_hot | 2 | 1 |
+| swing, signoff/rom_dummy.toml | about 1.7 | ss_cold and ff_hot | 2 | 3.5 |
 | units, read_below, retain_leak, sa_noise, model_energy | 0.5, 14, 5, under 0.1, 2.5 | tt, crossings | none | 0 |
 
 That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The read, share,
@@ -135,6 +138,11 @@ commit 2615487, after the model bench's split, took 59 minutes with a few other 
 first ten: 50 minutes of rows and 8 of planted faults. It failed only because the planted column fault's
 patch no longer matched the resized column decoder. The clean-clone run of 6d71515, which rebased that
 patch, exited 0 in 59 minutes: 50 minutes of rows and 8 of planted faults.
+
+With the three read-path blocks drawn, the clean-clone run of 5cdf26c took 78 minutes, over the 60 held:
+signoff/rom.toml 69 minutes (the extracted blocks slow each whole-macro run by about 22%), rom_array 1,
+rom_dummy 2, rom_sa 5 (200 offset samples at about 0.17 CPU minutes each, two runs without mismatch and the
+planted fault's two) and rom_share 1. The figures below are from before the drawing.
 
 Three things keep it near the limit. Eight runs at once each take about 1.4 times their CPU time alone (a mismatch
 sample 8.8 minutes against 6.2), so the rows' CPU minutes fill about 59 minutes of the 8 cores, 85% of it
