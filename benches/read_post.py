@@ -209,17 +209,17 @@ def calibrated_reads(waves, vdd):
 
 
 def share_figures(waves, words, vdd):
-    """V_CS and V_REF just before sae, and each input difference's change across sae, in the reserved reads."""
+    """V_CS and V_REF in every read after the search: the share level before eval, V_REF and the '1' nodes
+    just before sae, and each input difference's change across sae."""
     time, half = waves["time"], vdd / 2
     reads, result = calibrated_reads(waves, vdd)
     k = result["cal_k"]
     target = k / (M + 1 + k) * vdd
     saes = crossings(time, waves["sae"], half, rising=True)
-    vcs_error = ref_error = kick = 0.0
-    measured = []
+    vcs_error = kick = 0.0
+    ref_error, ref_address, ref_offset = -1.0, None, 0.0
+    measured, shared, offsets = [], [], []
     for read in reads:
-        if read["address"] not in RESERVED_WORDS:
-            continue
         edge = saes[(saes > read["eval"]) & (saes < read["end"])]
         if not len(edge):
             raise WaveError(f"no sae edge in the read at {read['latch'] * 1e9:.1f} ns")
@@ -229,17 +229,27 @@ def share_figures(waves, words, vdd):
             sense = [level_at(time, waves[f"xcore.sn{i}"], when) for i in range(M)]
             return sense, (level_at(time, waves["xcore.vh"], when) + level_at(time, waves["xcore.vl"], when)) / 2
 
+        # The share level on all four nodes, from which a '1' starts its evaluate
+        level = sum(levels(read["eval"] - 0.1e-9)[0]) / M
+        shared.append(level)
         sense, ref = levels(before)
         sense_after, ref_after = levels(after)
-        ones = [sense[i] for i in range(M) if words[read["address"]] >> i & 1]
-        vcs = sum(ones) / len(ones)
-        measured.append(vcs)
-        vcs_error = max(vcs_error, *(abs(level - target) / target * 100 for level in ones))
-        ref_error = max(ref_error, abs(ref - vcs / 2) * 1e3)
+        offsets.append((ref - level / 2) * 1e3)
+        if abs(ref - level / 2) * 1e3 > ref_error:
+            ref_error, ref_address, ref_offset = abs(ref - level / 2) * 1e3, read["address"], (ref - level / 2) * 1e3
         kick = max(kick, *(abs((sense_after[i] - ref_after) - (sense[i] - ref)) * 1e3 for i in range(M)))
+        ones = [sense[i] for i in range(M) if words[read["address"]] >> i & 1]
+        if ones:
+            measured.append(sum(ones) / len(ones))
+            vcs_error = max(vcs_error, *(abs(one - target) / target * 100 for one in ones))
+    if missing := sorted(set(range(len(words))) - {read["address"] for read in reads}):
+        raise WaveError(f"{len(missing)} of {len(words)} words never read after cal_done, the first at address {missing[0]}")
     if not measured:
-        raise WaveError("no reserved read after cal_done")
-    result.update(vcs_v=sum(measured) / len(measured), vcs_error_pct=vcs_error, vref_error_mv=ref_error, kick_mv=kick)
+        raise WaveError("no read with a '1' after cal_done")
+    result.update(vcs_v=sum(measured) / len(measured), vcs_share_v=sum(shared) / len(shared), vcs_error_pct=vcs_error,
+                  vref_error_mv=ref_error, vref_offset_mv=ref_offset, vref_worst_address=ref_address,
+                  vref_low_mv=min(offsets), vref_high_mv=max(offsets),
+                  kick_mv=kick)
     return result
 
 

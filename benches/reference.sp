@@ -7,12 +7,12 @@ Reference level against half the share level, at K = 2
 * lumps (signoff/rom_sa.toml and signoff/rom_dummy.toml pex): per sense node the amplifier's sn
 * line and its four gate nets behind the isolation devices; the amplifiers' full-width vh and vl
 * lines with four gate nets each; each dummy's route and four input copies' gate nets; the bus
-Cdrawn_sn0 sn0 0 9.1f
-Cdrawn_sn1 sn1 0 9.1f
-Cdrawn_sn2 sn2 0 9.1f
-Cdrawn_sn3 sn3 0 9.1f
-Cdrawn_vh vh 0 22.8f
-Cdrawn_vl vl 0 19.0f
+Cdrawn_sn0 sn0 0 9.2f
+Cdrawn_sn1 sn1 0 9.2f
+Cdrawn_sn2 sn2 0 9.2f
+Cdrawn_sn3 sn3 0 9.2f
+Cdrawn_vh vh 0 22.6f
+Cdrawn_vl vl 0 18.6f
 Cdrawn_dbl0 dbl0 0 14.5f
 Cdrawn_dbl1 dbl1 0 14.5f
 Cdrawn_dbl2 dbl2 0 14.5f

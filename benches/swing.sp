@@ -8,12 +8,12 @@ Share level against K/(M+1+K)·VDD, K = 1 to 7
 * lumps (signoff/rom_sa.toml and signoff/rom_share.toml pex): per sense node the amplifier's sn
 * line, its four gate nets behind the isolation devices and the share unit's node; the amplifiers'
 * full-width vh and vl lines with four gate nets each and the share units' nodes; the share bus
-Cdrawn_sn0 sn0 0 10.3f
-Cdrawn_sn1 sn1 0 10.3f
-Cdrawn_sn2 sn2 0 10.3f
-Cdrawn_sn3 sn3 0 10.3f
-Cdrawn_vh vh 0 25.3f
-Cdrawn_vl vl 0 22.5f
+Cdrawn_sn0 sn0 0 10.4f
+Cdrawn_sn1 sn1 0 10.4f
+Cdrawn_sn2 sn2 0 10.4f
+Cdrawn_sn3 sn3 0 10.4f
+Cdrawn_vh vh 0 25.1f
+Cdrawn_vl vl 0 22.0f
 Cdrawn_bus bus 0 2.6f
 Vk0 k_src0 0 pwl(0 {vdd} 60.1n {vdd} 60.15n 0 100.1n 0 100.15n {vdd} 140.1n {vdd} 140.15n 0 180.1n 0 180.15n {vdd} 220.1n {vdd} 220.15n 0 260.1n 0 260.15n {vdd})
 Vk1 k_src1 0 pwl(0 0 60.1n 0 60.15n {vdd} 140.1n {vdd} 140.15n 0 220.1n 0 220.15n {vdd})

@@ -4,12 +4,13 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_DIR := build/signoff/crossings
 CROSSING_CORNERS := ss_cold ff_low_hot ss_hot ss_passive_bcs ff_passive_wcs
 PASSIVE_CORNERS := ss_passive_bcs ff_passive_wcs
+SHARE_CORNERS := $(PASSIVE_CORNERS) ss_high_cold
 CROSSING_JOBS ?= 3
 OFFSET_SAMPLES ?= 20
 TIME ?= /usr/bin/time
 
-# Share at the passive crossings, then the block benches at every crossing
-CROSSING_RUNS := $(foreach corner,$(PASSIVE_CORNERS),share/$(corner)) \
+# Share at the passive crossings and slow, cold and high, then the block benches at every crossing
+CROSSING_RUNS := $(foreach corner,$(SHARE_CORNERS),share/$(corner)) \
 	$(foreach corner,$(CROSSING_CORNERS),decode/$(corner) units/$(corner) offset/$(corner))
 
 # Drawn array at every crossing, from its own configuration

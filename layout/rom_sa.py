@@ -56,8 +56,10 @@ VDD_HIGH = 16800
 TRACK_LINE = 17370
 ISO_Y = 17700
 VSS_HIGH = 18800
-BUS = {"vl": 19500, "vh": 20100, "sn": 20700}
-AMP_H = 21300
+# A falling '0' sense node drags the joined reference through an sn line that runs beside vh, so a
+# VSS line on Metal3 parts them.
+BUS = {"vl": 19500, "vh": 20100, "shield": 20700, "sn": 21300}
+AMP_H = 21900
 
 _layout = None
 
@@ -218,8 +220,8 @@ def draw_amp(layout):
         source = iso.sx("a")
         iso.extend("a", ISO_Y + 500)
         stack(cell, source, ISO_Y + 500, 1, 2)
-        vline(cell, 2, source, ISO_Y + 500, BUS["sn"])
         bus = "vh" if name == "h" else "vl" if name == "l" else "sn"
+        vline(cell, 2, source, ISO_Y + 500, BUS[bus])
         square(cell, VIAS[2], source, BUS[bus], VIA)
 
     # Input source and drain tracks in Metal2
@@ -259,6 +261,12 @@ def draw_amp(layout):
     hline(cell, 3, column(1) - 570, mirrored(column(1) - 570), BUS["sn"], 300)
     vline(cell, 2, AXIS, BUS["sn"], AMP_H - END)
     square(cell, VIAS[2], AXIS, BUS["sn"], VIA)
+
+    # Shield the sn line from vh over the sn line's own length, so that vh keeps the load it had
+    # beside the sn line. The tie rises on the axis from the VSS row.
+    hline(cell, 3, column(1) - 570, mirrored(column(1) - 570), BUS["shield"], 300)
+    vline(cell, 2, AXIS, VSS_HIGH, BUS["shield"])
+    square(cell, VIAS[2], AXIS, BUS["shield"], VIA)
 
     # Tie the VSS tracks to the Metal4 shield on the left edge, leaving the axis to the tail riser
     for net in ("VSS_low", "VSS_high"):

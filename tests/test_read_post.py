@@ -220,8 +220,9 @@ def test_missing_column_fails(tmp_path):
         read_post.load(write(waves, tmp_path / "read.data"))
 
 
-def with_sense(waves, levels, ref, kick=0.0, sae_delay=2.5e-9):
-    """Add sae and the sense nodes: each read holds its word's bits at the given levels until sae, then moves by kick."""
+def with_sense(waves, levels, ref, kick=0.0, sae_delay=2.5e-9, zero_ref=None):
+    """Add sae and the sense nodes: every node shares to the given level, the '0' nodes fall 0.5 ns into eval,
+    and the '1' nodes move by kick after sae. V_REF is ref, or zero_ref(word) where that gives a level."""
     time = waves["time"]
     cycles = int(time[-1] // PERIOD) + 1
     waves["sae"] = ramp_wave(time, [(n * PERIOD + t, v) for n in range(cycles) for t, v in ((9.5e-9 + sae_delay, VDD), (20.5e-9, 0))])
@@ -230,27 +231,30 @@ def with_sense(waves, levels, ref, kick=0.0, sae_delay=2.5e-9):
     for read in read_post.cycles(waves, VDD):
         word = WORDS[read["address"]]
         window = (time > read["latch"]) & (time < read["end"])
+        evaluate = window & (time > read["eval"] + 0.5e-9)
         after = window & (time > read["eval"] + sae_delay + 0.2e-9)
         for bit in range(4):
             node = waves[f"xcore.sn{bit}"]
-            node[window] = levels if (word >> bit) & 1 else 0.0
-            node[after] += kick if (word >> bit) & 1 else 0.0
-        waves["xcore.vh"][window] = ref
-        waves["xcore.vl"][window] = ref
+            node[window] = levels
+            if (word >> bit) & 1:
+                node[after] += kick
+            else:
+                node[evaluate] = 0.0
+        level = zero_ref(word) if zero_ref else None
+        waves["xcore.vh"][window] = ref if level is None else level
+        waves["xcore.vl"][window] = ref if level is None else level
     return waves
 
 
-def reserved_reads():
-    return [(address, WORDS[address]) for address in read_post.RESERVED_WORDS * 2]
-
-
 def test_share_known_answer():
-    print("share: V_CS 5% high, V_REF 10 mV above V_CS/2, a 7 mV kick on the '1' nodes")
+    print("share: V_CS 5% high, V_REF 10 mV above V_CS/2, a 7 mV kick on the '1' nodes, every word")
     target = 2 / 7 * VDD
-    waves = with_sense(synthetic(reserved_reads(), k=2), target * 1.05, target * 1.05 / 2 + 0.010, kick=-0.007)
+    waves = with_sense(synthetic(all_words(), k=2), target * 1.05, target * 1.05 / 2 + 0.010, kick=-0.007)
     result = read_post.share_figures(waves, WORDS, VDD)
     assert result["vcs_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert result["vcs_share_v"] == pytest.approx(target * 1.05, abs=1e-6)
     assert result["vref_error_mv"] == pytest.approx(10.0, abs=0.01)
+    assert result["vref_offset_mv"] == pytest.approx(10.0, abs=0.01)
     assert result["kick_mv"] == pytest.approx(7.0, abs=0.01)
 
 
@@ -258,15 +262,49 @@ def test_share_known_answer():
 def test_share_error_sign(sign):
     print(f"share: V_CS off by {sign * 8}%")
     target = 3 / 8 * VDD
-    waves = with_sense(synthetic(reserved_reads(), k=3), target * (1 + sign * 0.08), target * (1 + sign * 0.08) / 2)
+    waves = with_sense(synthetic(all_words(), k=3), target * (1 + sign * 0.08), target * (1 + sign * 0.08) / 2)
     result = read_post.share_figures(waves, WORDS, VDD)
     assert result["vcs_error_pct"] == pytest.approx(8.0, abs=0.01)
     assert result["vref_error_mv"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_share_reads_the_all_zero_word():
+    print("share: V_REF 26 mV below V_CS/2 on the all-zero words alone, 8 mV above on the rest")
+    level = 2 / 7 * VDD
+    waves = with_sense(synthetic(all_words(), k=2), level, level / 2 + 0.008,
+                       zero_ref=lambda word: level / 2 - 0.026 if word == 0 else None)
+    result = read_post.share_figures(waves, WORDS, VDD)
+    assert result["vref_error_mv"] == pytest.approx(26.0, abs=0.01)
+    assert result["vref_offset_mv"] == pytest.approx(-26.0, abs=0.01)
+    assert (result["vref_low_mv"], result["vref_high_mv"]) == (pytest.approx(-26.0, abs=0.01), pytest.approx(8.0, abs=0.01))
+    assert WORDS[result["vref_worst_address"]] == 0
+
+
+@pytest.mark.parametrize("order", [(0.012, -0.020), (-0.020, 0.012)])
+def test_share_takes_the_worst_reference(order):
+    print(f"share: V_REF off by {order[0] * 1e3:+.0f} and {order[1] * 1e3:+.0f} mV on alternate words")
+    level = 2 / 7 * VDD
+    waves = synthetic(all_words(), k=2)
+    waves = with_sense(waves, level, 0.0)
+    for read in read_post.cycles(waves, VDD):
+        window = (waves["time"] > read["latch"]) & (waves["time"] < read["end"])
+        for name in ("xcore.vh", "xcore.vl"):
+            waves[name][window] = level / 2 + order[read["address"] % 2]
+    result = read_post.share_figures(waves, WORDS, VDD)
+    assert result["vref_error_mv"] == pytest.approx(20.0, abs=0.01)
+    assert result["vref_offset_mv"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_share_needs_every_word():
+    print("share: a run that stops after the reserved words")
+    waves = with_sense(synthetic([(address, WORDS[address]) for address in read_post.RESERVED_WORDS] * 2), 0.34, 0.17)
+    with pytest.raises(read_post.WaveError, match="never read"):
+        read_post.share_figures(waves, WORDS, VDD)
+
+
 def test_share_without_calibration_fails():
     print("share: no cal_done")
-    waves = with_sense(synthetic(reserved_reads()), 0.34, 0.17)
+    waves = with_sense(synthetic(all_words()), 0.34, 0.17)
     waves["cal_done"][:] = 0
     with pytest.raises(read_post.WaveError):
         read_post.share_figures(waves, WORDS, VDD)
