@@ -8,9 +8,11 @@ precharged to VDD, with the four selected bitlines and a reference column C_H, w
 
     V_CS = K / (M + 1 + K) · VDD,  M = 4
 
-and joining C_H with an empty column C_L gives the reference V_REF = V_CS/2. All of these capacitors are
-copies of a bitline, so the swing follows a ratio of columns and not an absolute capacitance. At power-up
-the start-up search rom_cal raises K until two reserved rows read correctly twice, then adds one guard step.
+and joining C_H with an empty column C_L gives the reference V_REF = V_CS/2. The equation holds while V_CS
+stays below the pass level of the share switches, which cut off above it and leave V_CS lower (see "Python
+model"). All of these capacitors are copies of a bitline, so the swing follows a ratio of columns and not an
+absolute capacitance. At power-up the start-up search rom_cal raises K until two reserved rows read correctly
+twice, then adds one guard step.
 
 The technique follows "A Low Power Charge Sharing ROM using Dummy Bit Lines" (Journal of the Institute of
 Electronics Engineers of Korea, SD, 2004), Section III.2 for the shared capacitors and Fig. 6 for the
@@ -97,7 +99,8 @@ Pins
      - high for the full-swing test read, which precharges the bitlines to vpre and shares no charge
    * - dout[3:0]
      - output
-     - data, held by the SR latch until the next sae
+     - data, held by the SR latch until the next sae. The access figures hold for one standard-cell input
+       (sg13g2_buf_1) and no wire on each dout, as the benches load it. A heavier load lengthens the access.
 
 .. list-table:: Start-up search (rtl/rom_cal.sv)
    :header-rows: 1
@@ -204,9 +207,12 @@ Specification
 -------------
 
 Every circuit figure below comes from the extracted array and the three drawn read-path blocks (rom_sa,
-rom_share, rom_dummy; capacitance only), with the wordline driver and column multiplexer as schematics and
-the wires between blocks estimated, from the clean-clone CI run of 5cdf26c named under "Runs" at the end. The model figure comes from the Python model against the same transistors. The flow figures come
-from standard cells with extracted wires.
+rom_share, rom_dummy; capacitance only), with the wordline driver and column multiplexer as schematics and the
+wires between blocks estimated. The rows that the VSS line between each amplifier's sn line and vh can move
+(access, V_CS, V_REF, offset, power, energy and the model) come from ``signoff sim`` runs of this revision,
+and the rest from the clean-clone CI run of 5cdf26c, both named under "Runs" at the end. The model figure
+comes from the Python model against the same transistors. The flow figures come from standard cells with
+extracted wires.
 
 .. list-table::
    :header-rows: 1
@@ -234,22 +240,22 @@ from standard cells with extracted wires.
      - mismatch bench, extracted array
    * - Access time, eval to 90% (access_time)
      - 6 ns
-     - 5.55 ns worst, 4.35 ns at tt
+     - 5.54 ns worst, 4.36 ns at tt
      - ss_cold
      - read bench, extracted array
-   * - V_CS against K/(M+1+K)·VDD (vcs_error)
+   * - V_CS against K/(M+1+K)·VDD over every word (vcs_error)
      - 12%
-     - 2.9% worst, 2.2% at tt
+     - 2.1% worst, 1.6% at tt
      - sf_hot
      - share bench, extracted array
-   * - abs(V_REF - V_CS/2) (vref_error)
+   * - abs(V_REF - V_CS/2) over every word (vref_error)
      - 25 mV
-     - 9.0 mV worst, 7.6 mV at tt
-     - ss_cold
+     - 19.2 mV worst (0xF, above V_CS/2), 14.4 mV at tt, all-zero words -3.6 to +2.5 mV
+     - ff_hot
      - share bench, extracted array
    * - Amplifier offset sigma, 100 samples (sa_offset_sigma)
      - 12 mV
-     - 6.72 mV
+     - 6.75 mV
      - tt
      - offset bench, drawn amplifiers
    * - A '1' kept through 10 ns of evaluate (one_retention)
@@ -259,28 +265,28 @@ from standard cells with extracted wires.
      - retain bench, extracted array
    * - Supply power at 50 MHz (supply_power)
      - 50 uW
-     - 39.0 uW (goal 20 uW, pending)
+     - 39.1 uW (goal 20 uW, pending)
      - tt
      - read bench, extracted array
    * - Read energy against a full-swing read (read_energy_ratio, stretch)
      - 50%
-     - 97.8%, missed
+     - 96.7%, missed
      - tt
      - energy bench, extracted array
    * - rom_core's read energy, word 0x0 (read_energy)
      - 0.40 pJ
-     - 0.729 pJ, missed and pending
+     - 0.730 pJ, missed and pending
      - tt
      - energy bench, extracted array
    * - dout settled before the clk edge that samples it (printed, no row)
      - above 0
-     - 4.93 ns least, 6.13 ns at tt
+     - 4.94 ns least, 6.13 ns at tt
      - ss_cold
      - read bench, extracted array
    * - Model against the transistors on V_CS, K = 1 to 7 (model_vcs)
      - 10%
-     - 7.0% worst, 4.0% at tt
-     - fs_cold
+     - 7.9% worst, 4.6% at tt
+     - ss_cold
      - model bench: model, and the extracted array
    * - Wordline and column select faults (column_decode)
      - 0
@@ -355,27 +361,31 @@ power is still inside its 50 uW row at tt. The next section's tables are those o
 
 At the ss, 1.08 V, 105 C crossing the read bench gave 0 misread words, access 4.84 ns and dout settled
 5.66 ns before the sampling edge with the schematic blocks (``signoff sim benches/crossings.toml read
---corner ss_hot``). The crossings were not rerun with the drawn blocks.
+--corner ss_hot``). Of the crossings, only the share bench's were rerun with the drawn blocks
+(doc/design_review.rst, "Crossing corners").
 
 Power and energy
 ----------------
 
 With the drawn blocks, the CI run of 5cdf26c gives rom_core 39.0 uW at tt in the read bench and 729.0 fJ in
 the energy bench (amplifiers 281.2 fJ, phases 314.2 fJ, bitlines 89.3 fJ, wordline 41.2 fJ, column 3.0 fJ,
-dummies 0.1 fJ). The rest of this section was measured with the schematic blocks and estimated wires before
-the blocks were drawn, and was not rerun.
+dummies 0.1 fJ). With the VSS line between each sn line and vh, this revision gives 39.1 uW and 729.9 fJ
+(amplifiers 280.6 fJ, phases 314.3 fJ, bitlines 90.8 fJ, wordline 41.2 fJ, column 3.0 fJ, dummies 0.1 fJ). The
+bitlines take 1.5 fJ more because V_CS is lower, so the K dummies are refilled from further down. The rest of
+this section was measured with the schematic blocks and estimated wires before the blocks were drawn, and was
+not rerun.
 
-The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads
-every word of the code (20.98 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` on this revision,
+The figures in this section are rom_core's alone. The read bench gives rom_core's power while it reads every
+word of the code (20.98 uW at tt, ``signoff sim signoff/rom.toml read --corner tt`` with the schematic blocks,
 against 22.9 uW before the phase lines and the wordline path were taken to their floor, 27.9 uW before the
 low-energy amplifier and 30.7 uW before the energy work), and the energy bench the energy of one read of the
 word with the most '0' bits (0x0 in code/rom.hex) at the calibrated K, with each block on its own supply
-ammeter (benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at 50 MHz (flow bench, typical
-Liberty corner, with the controller reading a random word every cycle), about 170 fJ a read, as a line of
-its own. The 20 uW target on the read bench's figure is a goal in signoff/rom.toml, and it stands in
-signoff/pending: a read of every word in turn turns the column selects, the address latches and the
-outputs over on fixed loads, 41 fJ a cycle above the energy bench's word (doc/design_review.rst, "Phase
-lines and wordline to their floor").
+ammeter (benches/energy_core.inc). rom_cal adds 8.3 uW after cal_done at 50 MHz (flow bench, typical Liberty
+corner, with the controller reading a random word every cycle), about 170 fJ a read, as a line of its own. The
+20 uW target on the read bench's figure is a goal in signoff/rom.toml, and it stands in signoff/pending: a
+read of every word in turn turns the column selects, the address latches and the outputs over on fixed loads,
+41 fJ a cycle above the energy bench's word (doc/design_review.rst, "Phase lines and wordline to their
+floor").
 
 .. list-table:: rom_core's energy per read by block, tt, extracted array (energy bench)
    :header-rows: 1
@@ -408,7 +418,7 @@ lines and wordline to their floor").
 
 The dummies' figure is small in either sign: their enables are static, and a dummy that is not joined hands
 a little charge back through its held gate as the bus moves. The energy bench by corner, run by hand with
-``signoff sim signoff/rom.toml energy --corner C`` on this revision:
+``signoff sim signoff/rom.toml energy --corner C`` with the schematic blocks:
 
 .. list-table:: rom_core's charge-sharing read by corner (energy bench, extracted array), fJ
    :header-rows: 1
@@ -464,11 +474,11 @@ a little charge back through its held gate as the bus moves. The energy bench by
      - 32.9
 
 The energy work has four steps in the macro: the sixteen row gates share one eval footer, dis and p_cs are
-single NOR stages, only the K joined dummies switch their share and precharge gates, the four amplifiers
-share one sae chain with weak tails and small latch devices, and every phase driver, the row pull-ups, the
-wordline drivers and the address logic are sized for what they drive. This took rom_core's read from
-560.5 to 378.4 fJ at tt, and the read_energy row (0.40 pJ at tt) is met. The phase lines stand at 144.9 fJ,
-of which 56 fJ is their estimated wire, inside the 140 to 155 fJ floor that the design review gives.
+single NOR stages, only the K joined dummies switch their share and precharge gates, the four amplifiers share
+one sae chain with weak tails and small latch devices, and every phase driver, the row pull-ups, the wordline
+drivers and the address logic are sized for what they drive. This took rom_core's read from 560.5 to 378.4 fJ
+at tt, and the read_energy row (0.40 pJ at tt) was met with the schematic blocks. The phase lines stand at
+144.9 fJ, of which 56 fJ is their estimated wire, inside the 140 to 155 fJ floor that the design review gives.
 
 The charge-sharing read still takes 93% of the full-swing read. The bitlines take 45% of their full-swing
 energy, but the periphery, which both modes pay, is 83% of a read. The stretch row is out of reach at 16
@@ -515,7 +525,7 @@ Each sense node then takes half its own switch's charge as the switch turns off:
 The bench prints the worst error of the model against the core over K = 1 to 7 as model.vcs_error_pct.
 doc/vcs_against_k.png shows both at every corner (``make records`` on this revision).
 
-.. list-table:: Model against the transistors, worst over K = 1 to 7
+.. list-table:: Model against the transistors, worst over K = 1 to 7 (``make records`` on this revision)
    :header-rows: 1
    :widths: 20 20 20 40
 
@@ -524,36 +534,42 @@ doc/vcs_against_k.png shows both at every corner (``make records`` on this revis
      - Worst K
      - Pass level at K = 7
    * - tt
-     - 4.8%
-     - 1
-     - 0.65 V
+     - 4.6%
+     - 7
+     - 0.63 V
    * - ss_cold
-     - 6.9%
-     - 6
-     - 0.46 V
+     - 7.9%
+     - 5
+     - 0.44 V
    * - ff_hot
-     - 4.0%
-     - 1
-     - 0.86 V
+     - 1.7%
+     - 7
+     - 0.84 V
    * - sf_hot
-     - 5.1%
-     - 1
-     - 0.55 V
+     - 7.8%
+     - 7
+     - 0.53 V
    * - fs_cold
-     - 6.0%
-     - 1
-     - 0.54 V
+     - 7.8%
+     - 6
+     - 0.52 V
 
 .. image:: vcs_against_k.png
 
-Since only the joined dummies switch their gates, the error at K = 1 is 4 to 6% at every corner, with the
-core below the model, and it is the worst error everywhere but ss_cold. Its cause has not been traced. Where
-the switches clip (K = 5 to 7 at the 1.08 V corners) the model is also weak, and at ss_cold its worst error,
-6.9%, falls at K = 6, because the pass level comes from a fixture whose dummies are held at
-VDD, while the real dummies fall as they give charge. Its
-reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift that the selected wordline
-gives both reference columns, so the model's V_REF - V_CS/2 (-12 to -14 mV) is the trim's pull alone, where
-the share bench, which includes the lift, reads +5 to +7 mV.
+Up to K = 4 the model meets the core within 2.3% at every corner but ss_cold, where it is within 3.2% up to
+K = 3. The worst error falls where the switches clip. In model/records/read_fail.csv the core falls more
+than 10% below K/(M+1+K)·VDD at K = 3 to 7 at ss_cold (0.3793 V at K = 4 against 0.48 V), at K = 5 to 7 at
+sf_hot and fs_cold, and at K = 6 and 7 at tt (0.5847 V at K = 7 against 0.70 V), and never at ff_hot.
+There the model is weak, because the pass level comes from a fixture whose dummies are held at VDD, while
+the real dummies fall as they give charge. Before the VSS line was drawn between each amplifier's sn line and
+vh, the model's error at K = 1 was 4 to 6% at every corner, with the core below the model. The unit ramp
+counted each sense node's 1.5 fF to vh as load, while in the core that capacitance moved with vh through the
+share. It now goes to VSS in both.
+
+The model's reference equation joins C_H at V_CS with C_L from 0 V and leaves out the lift that the
+selected wordline gives both reference columns, so the model's V_REF - V_CS/2 (-3.4 to -4.1 mV at K = 2)
+is the trim's pull alone, where the share bench, which includes the lift, reads -3.6 to +19.2 mV over every
+word at the five corners.
 
 The model also gives the energy of a whole read (the model_energy bench, model/bench.py --energy, which
 runs the first two simulations and, in place of the third, a short run of rom_core with an ammeter on each
@@ -561,7 +577,7 @@ block at K = 2 on the energy word). The bitlines come from the same charge curve
 from V_D, or the '0' sense nodes refilled from 0 V in the full-swing read). Every other block is a switched
 capacitance from that run, charged to VDD once a read. Before the phase lines and the dummies were
 redesigned, the model bench at tt gave 553.8 fJ and 534.6 fJ for the two reads, against 560.5 fJ and
-547.5 fJ from the energy bench (1.2% and 2.4% low). On this revision, ``signoff sim signoff/rom.toml
+547.5 fJ from the energy bench (1.2% and 2.4% low). With the schematic blocks, ``signoff sim signoff/rom.toml
 model_energy --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` gives 380.8, 290.1, 515.0, 308.8 and 295.6 fJ for
 the charge-sharing read, against 378.4, 291.8, 508.9, 311.2 and 299.6 fJ from the energy bench (+0.6%,
 -0.6%, +1.2%, -0.8% and -1.3%).
@@ -572,7 +588,7 @@ Sense amplifier offset and noise
 The four amplifiers share one sae chain. sae drives track = NOR(sae, tail_on) and reset = NAND(sae,
 track_b), so that track isolates the inputs and releases the clear devices two gate delays before reset
 turns the tails on, and as sae falls the tails turn off before track clears the latches. Each amplifier has
-a 0.15/0.25 um PMOS tail, four 1.6/0.25 um PMOS inputs, a latch of 0.4/0.2 um PMOS and 0.3/0.3 um NMOS, and
+a 0.45/0.25 um PMOS tail, four 1.6/0.25 um PMOS inputs, a latch of 0.4/0.2 um PMOS and 0.3/0.3 um NMOS, and
 minimum clear devices on both latch outputs and both inner nodes, which hold the inputs in the reset bias of
 the stubs and the dummies' copies. The weak tail lets the inputs integrate longer, which lowers the offset
 and slows the decision.
@@ -592,7 +608,7 @@ and the deck fails if any of them misses by more than 5 mV. The deck selects the
 .noise fails under KLU. Both the offset and the noise transients run 8 ns past sae, and a run whose latch
 has not decided by then fails.
 
-.. list-table:: Sense amplifiers, schematic, model/records/sa_corners.csv and the ``make sa-records`` logs
+.. list-table:: Sense amplifiers of e364657 (0.15 um tails), schematic, model/records/sa_corners.csv and the ``make sa-records`` logs
    :header-rows: 1
    :widths: 14 14 14 16 22 20
 
@@ -633,7 +649,9 @@ has not decided by then fails.
      - 1.71 to 1.94
      - 1071
 
-Each offset figure is over 100 samples. At the ff, 1.32 V, 105 C crossing with capacitors at wcs, 100 samples give a sigma of
+The table is of the amplifier that e364657 landed, with 0.15 um tails, and was not rerun after 5cdf26c
+widened them to 0.45 um. The offset row's own figure on the present amplifier is 6.72 mV at tt in the CI
+run of 5cdf26c, above the table's 5.63 mV. Each offset figure is over 100 samples. At the ff, 1.32 V, 105 C crossing with capacitors at wcs, 100 samples give a sigma of
 7.34 mV (``signoff sim benches/crossings.toml offset --corner ff_passive_wcs --samples 100``). Every corner
 meets the 12 mV of the offset row. The decision time runs from sae to dout at 90% with a full V_CS/2 input
 of either sign. The read-fail record adds offset and noise as Gaussians and takes the offset as centred,
@@ -661,32 +679,32 @@ model/records/read_fail.csv (``make records``).
      - Calibrated K
    * - tt
      - 5.91
-     - 0.199
-     - 3.4e-54
+     - 0.196
+     - 5.1e-59
      - below 1e-100
      - 2
    * - ss_cold
      - 4.68
-     - 0.178
-     - 3.6e-67
+     - 0.177
+     - 4.0e-75
      - below 1e-100
      - 2
    * - ff_hot
      - 7.74
-     - 0.221
-     - 9.2e-40
+     - 0.215
+     - 2.9e-42
      - below 1e-100
      - 2
    * - sf_hot
      - 6.81
-     - 0.180
-     - 4.0e-34
-     - below 1e-50
+     - 0.178
+     - 2.5e-37
+     - below 1e-100
      - 2
    * - fs_cold
      - 4.85
-     - 0.177
-     - 2.6e-63
+     - 0.175
+     - 2.0e-69
      - below 1e-100
      - 2
 
@@ -751,10 +769,11 @@ and hold devices only. The wordline driver and the column multiplexer are not dr
      - not listed
      - one drain load on every column, the code in the program contacts alone
    * - rom_sa
-     - 58.50 x 21.30
-     - 221.8
+     - 58.50 x 21.90
+     - 227.5
      - each amplifier's inputs and stubs in one common-centroid row with end dummies, the latch mirrored
-       with its out lines crossed once, equal gate nets, VSS shields between the inputs
+       with its out lines crossed once, equal gate nets, VSS shields between the inputs and between the
+       sn line and vh
    * - rom_share
      - 33.08 x 12.70
      - 70.1
@@ -783,7 +802,7 @@ x = 0 and its bottom edge at y = 0. The column multiplexer (not drawn) takes the
        pchg, fs_test, vpre on Metal3; bottom: p_pchg, p_pchgb, p_cs, p_eval, p_sae, bus, then sn0 to sn3
        at a 1.5 um pitch, vh and vl
    * - rom_sa
-     - x -15.0 to 43.5, y -44.0 to -22.7
+     - x -15.0 to 43.5, y -44.6 to -22.7
      - top: sn0 to sn3 on Metal2 at a 12 um pitch; bottom: dout0 to dout3 at the same pitch; left: sae,
        vl and vh on Metal3, whose lines run the block's width
    * - rom_dummy
@@ -826,10 +845,12 @@ What was not run
   drawn.
 - The block configurations simulate the rest of the read path as schematics, with the other drawn blocks'
   extracted wiring as lumped capacitors on their nets (benches/reference.sp and benches/swing.sp).
-- The offset row is judged at tt in CI. The other corners come from ``make sa-records``, which was not rerun
-  after the SR latches and output buffers were made smaller; those devices come after the decision, and
-  the offset crossings of ``make crossings`` on this revision match the earlier record within 0.02 mV, but
-  the decision times in the amplifier table are the earlier revision's.
+- The offset row is judged at tt in CI. The other corners come from ``make sa-records`` at e364657, which was
+  not rerun after the SR latches and output buffers were made smaller, nor after 5cdf26c widened the tails
+  to 0.45 um. The drawn amplifiers' own configuration runs tt and ff_hot.
+- Of the crossings of ``make crossings``, only the share bench was rerun with the drawn blocks.
+- On this revision, the read bench ran at tt and ss_cold alone, and the mismatch bench not at all, before
+  the clean-clone CI run.
 - Mismatch is run at tt alone, with 30 samples. The read-fail probability is the model's and has not been
   checked against a mismatch run at other corners.
 - The amplifier noise is a small-signal estimate at the decision point, not a periodic noise analysis.
@@ -869,7 +890,31 @@ Plots
 Runs
 ----
 
-The specification table is the clean-clone CI run of 5cdf26c, on the extracted array and the three drawn
+The specification table's rows for access, V_CS, V_REF, the offset, the power, the energy and the model come from
+these runs of this revision, with the VSS line between each amplifier's sn line and vh:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Gives
+   * - ``signoff sim signoff/rom.toml share --corner C`` at each of the five corners
+     - V_CS and V_REF over every word
+   * - ``signoff sim signoff/rom.toml read --corner ss_cold`` and ``--corner tt``
+     - the access time, dout's settling and the supply power
+   * - ``signoff sim signoff/rom.toml offset --corner tt`` and ``energy --corner tt``
+     - the offset sigma and the read energy
+   * - ``make records`` (the model bench at every corner, the retain bench at ff_hot with kept_pct = 101.46,
+       and model/read_fail.py on them and the amplifier record) and ``make plots``
+     - the model against the core, model/records/read_fail.csv, doc/vcs_against_k.png, doc/read_fail.png,
+       doc/read_waveform.png and doc/energy_by_block.png
+   * - ``signoff run`` of signoff/rom_sa.toml, rom_share.toml and rom_dummy.toml
+     - DRC, LVS, the drawn amplifiers' offset and the planted amplifier fault, and SIGNOFF PASS for each
+   * - ``make crossings`` runs of the share bench at ff_passive_wcs, ss_high_cold and ss_passive_bcs
+     - the share crossings in doc/design_review.rst
+
+The other rows are the clean-clone CI run of 5cdf26c, on the extracted array and the three drawn
 blocks. ``.ci/run`` on a clean clone with an empty HOME exited 1 after 78 minutes (signoff/rom.toml 69,
 rom_array 1, rom_dummy 2, rom_sa 5, rom_share 1): every row was met but read_energy, which stands pending,
 the four block configurations gave SIGNOFF PASS with the planted amplifier fault caught, and the planted
@@ -895,16 +940,10 @@ blocks:
        signoff/rom.toml with every row met, 3 of 3 faults caught and the supply_power goal pending, SIGNOFF
        PASS for signoff/rom_array.toml
      - the same figures, the planted faults and the CI time
-   * - ``signoff sim signoff/rom.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`` (``make records``)
-     - the model against the core, doc/vcs_against_k.png and doc/read_waveform.png
-   * - ``signoff sim signoff/rom.toml retain --corner ff_hot`` (``make records``)
-     - the '1' loss in the read-fail record (kept_pct = 102.86)
    * - ``make sa-records``, at the revision that landed the low-energy amplifier
      - model/records/sa_corners.csv and the decision times
-   * - ``python3 model/read_fail.py`` on the three above
-     - model/records/read_fail.csv and doc/read_fail.png
-   * - ``signoff sim signoff/rom.toml energy --corner C`` at each corner, and at tt in ``make plots``
-     - the energy by block and by corner, and doc/energy_by_block.png
+   * - ``signoff sim signoff/rom.toml energy --corner C`` at each corner
+     - the energy by block and by corner
    * - ``signoff sim signoff/rom.toml model_energy --corner tt,ss_cold,ff_hot,sf_hot,fs_cold``
      - the model's energy of a whole read against the energy bench
    * - ``make crossings`` and ``signoff sim benches/crossings.toml read --corner ss_hot``

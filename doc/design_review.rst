@@ -62,7 +62,7 @@ covers the finding in this project.
        -28 mV at ff_hot.
      - moderate
      - C_L's discharge stays on until eval. C_H and C_L carry the same switches and loads.
-     - share bench, vref_error_mv over every column group at every corner
+     - share bench, vref_error_mv over every word at every corner
    * - R7
      - The stretch row counts the periphery in both reads, which gives about 90% at 16 rows, and a reference
        read precharged through the NMOS mux reaches only VDD - Vtn.
@@ -728,7 +728,7 @@ Their schematics lost their wire capacitors, and the nets between blocks moved t
 the floorplan's lengths (datasheet, "Layout"). The dummies' route copies are drawn at 49.25 um, so each
 sense-node route is estimated at that length and at the 0.124 fF/um that the drawn copy extracts.
 
-Drawing changed the design in four places, each found by a bench and recorded in doc/failures.rst:
+Drawing changed the design in five places, each found by a bench and recorded in doc/failures.rst:
 
 - The first amplifier drawing had an offset of -25 to -36 mV without mismatch from unequal latch wiring.
   The balanced drawing gives -1.25 to +1.25 mV at tt (``signoff sim signoff/rom_sa.toml offset
@@ -746,6 +746,11 @@ Drawing changed the design in four places, each found by a bench and recorded in
   ss_cold, and the model bench's worst error reached 21.6% at K = 7. The p_cs pull-up went from 0.5 to
   1.5 um, which lifted V_CS at K = 7 from 0.350 to 0.404 V in the model's core deck at ss_cold, against
   0.431 V from the model.
+- Each amplifier's sn line ran beside vh, so every '0' sense node pulled the joined reference down as it
+  fell, and the all-zero word put V_REF 25.6 mV below V_CS/2 at ss_cold, over the 25 mV limit. The share
+  bench read only the reserved words then, on which the pull cancels. A VSS line now parts the sn line from
+  vh, and the share bench reads every word (``signoff sim signoff/rom.toml share --corner C`` before and
+  after, and the crossings below).
 
 .. list-table:: Dummy against data unit, units bench at K = 2, extracted array
    :header-rows: 1
@@ -820,6 +825,11 @@ inner nodes, which is why the offset bench reports amplifier 0 as offset_mv. The
 (tests/faults/sa_gate_net_long.patch) runs one input's gate spine on to the sense-node bus. It passes DRC
 and LVS, moves every amplifier by about +9 mV without mismatch (6.75 to 9.75 mV at tt), and sa_systematic
 catches it on two runs.
+
+With the VSS line between each sn line and vh, ``signoff run signoff/rom_sa.toml`` on this revision gives
+DRC 0, an LVS match, an offset sigma of 6.48 mV at tt and 8.64 mV at ff_hot, a worst mean of -3.54 mV
+(amplifier 0 at ff_hot) and 1.75 to 2.25 mV without mismatch. The planted fault, whose spine now runs on to
+the raised sn line, gives 12.75 to 13.75 mV and is caught.
 
 Read energy with the drawn blocks, energy bench at tt (three recorded attempts):
 
@@ -989,8 +999,8 @@ figures below are from that target on this revision, with the phase drivers and 
 floor. The array, units,
 share and decode benches simulate the extracted layout of the array with schematic periphery, and the offset
 bench simulates the schematic amplifiers alone. The offset bench takes 20 samples with fixed seeds, against
-the 100 of its row, and the share bench runs only at the two passive crossings. These corners stay outside
-CI.
+the 100 of its row, and the share bench runs only at the two passive crossings and ss_high_cold. These
+corners stay outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -1047,6 +1057,70 @@ before the clk edge that samples it, 16.6 uW) meet every row. The smaller row pu
 slow the wordline's fall at eval's end: 0.367 ns at ss_cold and 0.391 ns at ss_hot, where the landed design
 gave 0.323 and 0.312 ns, and at ss_hot the previous row's wordline is still at 60 mV as the next cycle
 starts, against the decode bench's 108 mV (10% of VDD) for a wordline that is not selected.
+
+The share row above is of the schematic blocks and of the reserved words alone. With the three blocks
+drawn, the share bench reads every word after the search, and ``make crossings`` runs it at the two passive
+crossings and at ss, 1.32 V, -40 C (ss_high_cold, wcs passives), where the reference fell furthest. The
+table gives those runs and the five sign-off corners (``signoff sim signoff/rom.toml share --corner C``),
+before the VSS line between each sn line and vh (on a copy of 5cdf26c's layout with this revision's share
+bench) and on this revision. V_REF - V_CS/2 is signed, and its limit is 25 mV either way. The lowest word
+is 0x0 at address 51 and the highest 0xF at address 5 in every run.
+
+.. list-table:: Share bench over every word, drawn blocks: V_REF - V_CS/2 from its lowest to its highest word (vref_low_mv, vref_high_mv), and vcs_error_pct
+   :header-rows: 1
+   :widths: 20 22 14 22 14
+
+   * - Corner
+     - Before (mV)
+     - Before (%)
+     - This revision (mV)
+     - This revision (%)
+   * - tt
+     - -25.40 to +13.04
+     - 3.67
+     - -0.59 to +14.36
+     - 1.56
+   * - ss_cold
+     - -25.62 to +8.38
+     - 2.98
+     - -3.64 to +9.57
+     - 1.49
+   * - ff_hot
+     - not run
+     - not run
+     - +2.52 to +19.21
+     - 1.72
+   * - sf_hot
+     - not run
+     - not run
+     - -1.73 to +11.81
+     - 2.14
+   * - fs_cold
+     - not run
+     - not run
+     - -0.39 to +12.96
+     - 1.84
+   * - ff_passive_wcs
+     - -26.98 to +15.52
+     - 4.71
+     - +0.31 to +16.95
+     - 2.47
+   * - ss_high_cold
+     - -29.74 to +12.25
+     - 3.86
+     - -2.37 to +13.81
+     - 1.76
+   * - ss_passive_bcs
+     - not run
+     - not run
+     - -1.86 to +11.40
+     - 2.10
+
+Before the line was drawn, the four all-zero words sat 20 to 30 mV below V_CS/2 and the all-one words 8 to
+16 mV above it. On this revision the four falling nodes of an all-zero word move V_REF by about 15 mV against
+the all-one word. The four source risers of each sense node that still cross vh and vl (0.19 fF each way)
+account for about 6 mV of that, as charge on the joined reference of about 90 fF. The rest was not traced.
+A share run took 22 to 26 CPU minutes with eight or more runs on the machine.
 
 The decode bench holds no kit resistor or capacitor, only extracted and ideal wire capacitance, so it gives
 the same figures at ss_cold and ss_passive_bcs. Every row that these benches carry is met at every crossing.

@@ -339,3 +339,19 @@ second dummy the first one's enables in spice/rom_dummy.spice, but with rom_dumm
 the extracted layout, and the schematic is only LVS's reference, which signoff/rom.toml does not check. The
 patch now draws the second dummy's decode gate as the first one's in layout/rom_dummy.py, and the fault's
 build remakes the layout. One model run at tt on a patched copy gave model_vcs 42.0%, against 4.0% in CI.
+
+Reference pulled down by the '0' sense nodes
+--------------------------------------------
+
+In the first drawing of rom_sa, each amplifier's sn line ran on Metal3 across the amplifier 0.3 um from
+the full-width vh line, and the h and l source risers ran on up under it. The extracted block had 1.53 fF
+from each sense node to vh and 0.26 fF to vl. As a '0' sense node fell by V_CS during eval, it pulled the
+joined reference down by about 6 mV, so the all-zero word at address 51 put V_REF 25.6 mV below V_CS/2 at
+ss_cold and 25.4 mV below at tt, against the 25 mV row. The share bench read only the reserved words, on
+which two nodes fall and their pull happened to cancel the +8 to +12 mV that those words show without it,
+so it passed. The share bench now reads every word after the search. A VSS line on Metal3 parts each sn
+line from vh over the sn line's own length, so vh keeps the load it had, and the h and l risers stop at
+their own lines. Each sense node keeps about 0.19 fF to vh and 0.19 fF to vl where its four source risers
+cross them. The worst word is now the all-one word, 14.4 mV above V_CS/2 at tt and 9.6 mV at ss_cold.
+The sense nodes' capacitance to vh had moved with vh during the share, and now goes to VSS, so V_CS fell
+by 3.6% at tt, to within 1.6% of K/(M+1+K)·VDD.

@@ -65,7 +65,7 @@ def vcs_plot(records, path):
         axes.plot(ks, [rm.ideal_vcs(k, record["vdd"]) for k in ks], ":", color=colour, linewidth=0.8)
     axes.set_xlabel("K, dummy bitlines joined")
     axes.set_ylabel("V_CS (V)")
-    axes.set_title("V_CS: model (line), extracted array with schematic periphery (points), K/(M+1+K)·VDD (dotted)",
+    axes.set_title("V_CS: model (line), extracted array and drawn blocks (points), K/(M+1+K)·VDD (dotted)",
                    fontsize=8)
     axes.legend(fontsize=8)
     save(figure, path)
@@ -108,7 +108,7 @@ def energy_plot(figures, path):
     axes.barh(positions - 0.2, [figures[f"{block}_fj_fs"] for block, _ in BLOCKS], 0.4, label="full-swing test read")
     axes.set_yticks(positions, [label for _, label in BLOCKS])
     axes.set_xlabel("energy per read (fJ)")
-    axes.set_title("Energy per read by block at tt, extracted array", fontsize=9)
+    axes.set_title("Energy per read by block at tt, extracted array and drawn blocks", fontsize=9)
     axes.legend(fontsize=8)
     save(figure, path)
 
@@ -138,7 +138,7 @@ def waveform_plot(folder, corner, k, path):
     bottom.set_xlabel("ns into the read cycle")
     bottom.set_ylabel("dout3 to dout0")
     bottom.grid(True, alpha=0.3)
-    top.set_title(f"Read at {corner}, K = {k}, words 56 and 60 alternating, extracted array", fontsize=9)
+    top.set_title(f"Read at {corner}, K = {k}, words 56 and 60 alternating, extracted array and drawn blocks", fontsize=9)
     save(figure, path)
 
 

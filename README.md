@@ -32,21 +32,22 @@ four-input sense amplifier.
 
 The circuit figures come from the extracted array and the three drawn read-path blocks (rom_sa, rom_share,
 rom_dummy), with the wordline driver and column multiplexer as schematics and the wires between blocks
-estimated (spice/rom_wires.spice). They are from the clean-clone CI run named in the datasheet; the other
-runs are named in the table.
+estimated (spice/rom_wires.spice). The reads at every corner come from the clean-clone CI run named in the
+datasheet. The rest come from `signoff sim` and `signoff run` on this revision, named in the datasheet's
+list of runs, because the VSS line between each amplifier's sn line and vh came after that CI run.
 
 | Result | Figure | Where and how |
 |---|---|---|
 | Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run |
-| Access, eval to dout at 90% | 5.55 ns at ss_cold, 4.35 ns at tt (limit 6 ns) | read bench |
-| dout settled before the clk edge that samples it | 4.93 ns at ss_cold | read bench |
-| V_CS against K/(M+1+K)·VDD | 2.9% at sf_hot, 1.4% at ss_cold, 2.2% at tt (limit 12%) | share bench |
-| abs(V_REF - V_CS/2) | 9.0 mV at ss_cold, 7.6 mV at tt (limit 25 mV) | share bench |
-| Amplifier offset sigma, 100 samples | 6.72 mV at tt (limit 12 mV), 8.63 mV at ff_hot on the drawn amplifiers alone | offset bench; signoff/rom_sa.toml |
-| Worst mean offset of a drawn amplifier, 100 samples | -4.15 mV, amplifier 0 at ff_hot (limit 5 mV) | signoff/rom_sa.toml |
-| Supply power, all 64 words at 50 MHz | 39.0 uW at tt, rom_core alone (limit 50 uW; goal 20 uW, pending) | read bench |
-| Read energy, word 0x0 | 729.0 fJ at tt, rom_core alone (row 400 fJ, pending after three attempts) | energy bench |
-| Model against the transistors on V_CS | 7.0% at fs_cold, 4.0% at tt (limit 10%) | every corner, model bench |
+| Access, eval to dout at 90% | 5.54 ns at ss_cold, 4.36 ns at tt (limit 6 ns) | read bench |
+| dout settled before the clk edge that samples it | 4.94 ns at ss_cold | read bench |
+| V_CS against K/(M+1+K)·VDD, every word | 2.1% at sf_hot, 1.5% at ss_cold, 1.6% at tt (limit 12%) | share bench, every corner |
+| V_REF - V_CS/2, every word | -3.6 to +19.2 mV over the five corners, +14.4 mV at tt (limit 25 mV either way) | share bench, every corner |
+| Amplifier offset sigma, 100 samples | 6.75 mV at tt (limit 12 mV), 8.64 mV at ff_hot on the drawn amplifiers alone | offset bench; signoff/rom_sa.toml |
+| Worst mean offset of a drawn amplifier, 100 samples | -3.54 mV, amplifier 0 at ff_hot (limit 5 mV) | signoff/rom_sa.toml |
+| Supply power, all 64 words at 50 MHz | 39.1 uW at tt, rom_core alone (limit 50 uW; goal 20 uW, pending) | read bench |
+| Read energy, word 0x0 | 729.9 fJ at tt, rom_core alone (row 400 fJ, pending after three attempts) | energy bench |
+| Model against the transistors on V_CS | 7.9% at ss_cold, 4.6% at tt (limit 10%) | every corner, model bench |
 
 ## Datasheet
 
@@ -112,7 +113,7 @@ faults of signoff/rom.toml side by side, two corners at a time each.
 |---|---|---|---|---|
 | read | 13.1 to 13.6 | tt and ss_cold | 5 corners | 68 |
 | mismatch | 6.2 a sample | tt, 2 samples | 30 samples at tt | 187 |
-| share | 5.8 to 6.7 | tt, ss_cold and the passive crossings | 5 corners | 32 |
+| share, every word | 18.2 to 20.2 with seven to ten other runs on the machine | tt and ss_cold | 5 corners | about 68, as the read |
 | model | 2.2 | tt, with seven other runs | 5 corners and the planted dummy fault | 22 |
 | energy | 7.3 | tt | 1 | 7 |
 | retain | 4.6 | ff_hot | 1 | 5 |
@@ -126,11 +127,13 @@ faults of signoff/rom.toml side by side, two corners at a time each.
 | swing, signoff/rom_dummy.toml | about 1.7 | ss_cold and ff_hot | 2 | 3.5 |
 | units, read_below, retain_leak, sa_noise, model_energy | 0.5, 14, 5, under 0.1, 2.5 | tt, crossings | none | 0 |
 
-That is about 350 CPU minutes, or 44 minutes on 8 cores if the runs were packed perfectly. The read, share,
+That is about 390 CPU minutes, or 49 minutes on 8 cores if the runs were packed perfectly. The share bench
+has read every word since the reference's coupling to the sense nodes was found, so it now simulates as
+long as the read bench. The read, share,
 mismatch, energy and retain decks cap the transient step at 100 ps (doc/failures.rst), which costs about
 1.13 times the CPU time of the uncapped read. Each bench's time-out in signoff/rom.toml is at least 2.5 times
 its CPU minutes, so that a loaded machine does not end a run. The crossing runs (`make crossings`) take
-about 75 CPU minutes and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, while other runs shared the machine
+about 130 CPU minutes, 22 to 26 of them for each of the three share runs, and stay outside CI. The clean-clone run of commit 9b0ce60 took 64 minutes, while other runs shared the machine
 for its first quarter hour, and that of commit aa44723, alone on the machine, took 77 minutes: 64 minutes of
 rows, in which the energy bench started last, and 12 of planted faults, most of them the dummy fault's model
 runs at five corners two at a time. Both were over the 60 minutes that CI must hold. The clean-clone run of
