@@ -207,12 +207,10 @@ Specification
 -------------
 
 Every circuit figure below comes from the extracted array and the three drawn read-path blocks (rom_sa,
-rom_share, rom_dummy; capacitance only), with the wordline driver and column multiplexer as schematics and the
-wires between blocks estimated. The rows that the VSS line between each amplifier's sn line and vh can move
-(access, V_CS, V_REF, offset, power, energy and the model) come from ``signoff sim`` runs of this revision,
-and the rest from the clean-clone CI run of 5cdf26c, both named under "Runs" at the end. The model figure
-comes from the Python model against the same transistors. The flow figures come from standard cells with
-extracted wires.
+rom_share, rom_dummy; capacitance only), with the wordline driver and column multiplexer as schematics and
+the wires between blocks estimated, from the clean-clone CI run of 38f3e5e named under "Runs" at the end.
+The model figure comes from the Python model against the same transistors. The flow figures come from
+standard cells with extracted wires.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +322,7 @@ The read energy stretch row and the read_energy row are missed, and both stand i
 wire, which the schematic estimates did not hold (doc/design_review.rst, "Drawn read path"). The supply
 power is still inside its 50 uW row at tt. The next section's tables are those of the schematic blocks.
 
-.. list-table:: The read bench at each corner, all 64 words after calibration (CI run of 5cdf26c, drawn blocks)
+.. list-table:: The read bench at each corner, all 64 words after calibration (CI run of 38f3e5e, drawn blocks)
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -335,29 +333,29 @@ power is still inside its 50 uW row at tt. The next section's tables are those o
      - Supply power (uW)
    * - tt
      - 0
-     - 4.35
+     - 4.36
      - 6.13
-     - 39.02
+     - 39.09
    * - ss_cold
      - 0
-     - 5.55
-     - 4.93
-     - 30.83
+     - 5.54
+     - 4.94
+     - 30.90
    * - ff_hot
      - 0
      - 3.82
-     - 6.68
-     - 50.63
+     - 6.67
+     - 50.68
    * - sf_hot
      - 0
-     - 4.80
+     - 4.79
      - 5.69
-     - 31.93
+     - 31.99
    * - fs_cold
      - 0
      - 4.94
      - 5.54
-     - 31.04
+     - 31.10
 
 At the ss, 1.08 V, 105 C crossing the read bench gave 0 misread words, access 4.84 ns and dout settled
 5.66 ns before the sampling edge with the schematic blocks (``signoff sim benches/crossings.toml read
@@ -890,8 +888,13 @@ Plots
 Runs
 ----
 
-The specification table's rows for access, V_CS, V_REF, the offset, the power, the energy and the model come from
-these runs of this revision, with the VSS line between each amplifier's sn line and vh:
+The specification table and the read bench at each corner are the clean-clone CI run of 38f3e5e, with the
+VSS line between each amplifier's sn line and vh. ``.ci/run`` on a clean clone with an empty HOME exited 0
+in 88 minutes on 8 cores and 608 CPU minutes (signoff/rom.toml 77 minutes, rom_dummy 3, rom_sa 6, rom_share
+1, rom_array under 1). signoff/rom.toml gave SIGNOFF OPEN with every row met but read_energy and the
+supply_power goal, both pending, and all three planted faults caught (the dummy fault by model_vcs at
+40.5%), and the four block configurations SIGNOFF PASS. These runs of this revision came before it and gave
+the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -914,7 +917,7 @@ these runs of this revision, with the VSS line between each amplifier's sn line 
    * - ``make crossings`` runs of the share bench at ff_passive_wcs, ss_high_cold and ss_passive_bcs
      - the share crossings in doc/design_review.rst
 
-The other rows are the clean-clone CI run of 5cdf26c, on the extracted array and the three drawn
+The clean-clone CI run of 5cdf26c, before the VSS line, was on the extracted array and the three drawn
 blocks. ``.ci/run`` on a clean clone with an empty HOME exited 1 after 78 minutes (signoff/rom.toml 69,
 rom_array 1, rom_dummy 2, rom_sa 5, rom_share 1): every row was met but read_energy, which stands pending,
 the four block configurations gave SIGNOFF PASS with the planted amplifier fault caught, and the planted

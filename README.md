@@ -30,24 +30,23 @@ four-input sense amplifier.
 
 ## Headline results
 
-The circuit figures come from the extracted array and the three drawn read-path blocks (rom_sa, rom_share,
-rom_dummy), with the wordline driver and column multiplexer as schematics and the wires between blocks
-estimated (spice/rom_wires.spice). The reads at every corner come from the clean-clone CI run named in the
-datasheet. The rest come from `signoff sim` and `signoff run` on this revision, named in the datasheet's
-list of runs, because the VSS line between each amplifier's sn line and vh came after that CI run.
+Every figure below comes from the clean-clone CI run of 38f3e5e (`.ci/run`, exit 0 in 88 minutes). The
+circuit figures simulate the extracted array and the three drawn read-path blocks (rom_sa, rom_share,
+rom_dummy, capacitance only), with the wordline driver and column multiplexer as schematics and the wires
+between blocks estimated (spice/rom_wires.spice). The model figure is the Python model against that core.
 
-| Result | Figure | Where and how |
+| Result | Figure | Run and view |
 |---|---|---|
-| Reads | 0 misread words of 64, K = 2 | every corner, read bench in the clean-clone CI run |
-| Access, eval to dout at 90% | 5.54 ns at ss_cold, 4.36 ns at tt (limit 6 ns) | read bench |
-| dout settled before the clk edge that samples it | 4.94 ns at ss_cold | read bench |
-| V_CS against K/(M+1+K)·VDD, every word | 2.1% at sf_hot, 1.5% at ss_cold, 1.6% at tt (limit 12%) | share bench, every corner |
-| V_REF - V_CS/2, every word | -3.6 to +19.2 mV over the five corners, +14.4 mV at tt (limit 25 mV either way) | share bench, every corner |
-| Amplifier offset sigma, 100 samples | 6.75 mV at tt (limit 12 mV), 8.64 mV at ff_hot on the drawn amplifiers alone | offset bench; signoff/rom_sa.toml |
-| Worst mean offset of a drawn amplifier, 100 samples | -3.54 mV, amplifier 0 at ff_hot (limit 5 mV) | signoff/rom_sa.toml |
-| Supply power, all 64 words at 50 MHz | 39.1 uW at tt, rom_core alone (limit 50 uW; goal 20 uW, pending) | read bench |
-| Read energy, word 0x0 | 729.9 fJ at tt, rom_core alone (row 400 fJ, pending after three attempts) | energy bench |
-| Model against the transistors on V_CS | 7.9% at ss_cold, 4.6% at tt (limit 10%) | every corner, model bench |
+| Reads | 0 misread words of 64, K = 2 | read bench at every corner, CI run of 38f3e5e, extracted |
+| Access, eval to dout at 90% | 5.54 ns at ss_cold, 4.36 ns at tt (limit 6 ns) | read bench, CI run of 38f3e5e, extracted |
+| dout settled before the clk edge that samples it | 4.94 ns at ss_cold | read bench, CI run of 38f3e5e, extracted |
+| V_CS against K/(M+1+K)·VDD, every word | 2.1% at sf_hot, 1.5% at ss_cold, 1.6% at tt (limit 12%) | share bench at every corner, CI run of 38f3e5e, extracted |
+| V_REF - V_CS/2, every word | -3.6 to +19.2 mV over the five corners, +14.4 mV at tt (limit 25 mV either way) | share bench at every corner, CI run of 38f3e5e, extracted |
+| Amplifier offset sigma, 100 samples | 6.75 mV at tt (limit 12 mV), 8.64 mV at ff_hot on the drawn amplifiers alone | offset bench and signoff/rom_sa.toml, CI run of 38f3e5e, extracted |
+| Worst mean offset of a drawn amplifier, 100 samples | -3.54 mV, amplifier 0 at ff_hot (limit 5 mV) | signoff/rom_sa.toml, CI run of 38f3e5e, extracted |
+| Supply power, all 64 words at 50 MHz | 39.1 uW at tt, rom_core alone (limit 50 uW; goal 20 uW, pending) | read bench, CI run of 38f3e5e, extracted |
+| Read energy, word 0x0 | 729.9 fJ at tt, rom_core alone (row 400 fJ, pending after three attempts) | energy bench, CI run of 38f3e5e, extracted |
+| Model against the transistors on V_CS | 7.9% at ss_cold, 4.6% at tt (limit 10%) | model bench at every corner, CI run of 38f3e5e, model against extracted |
 
 ## Datasheet
 
@@ -141,6 +140,11 @@ commit 2615487, after the model bench's split, took 59 minutes with a few other 
 first ten: 50 minutes of rows and 8 of planted faults. It failed only because the planted column fault's
 patch no longer matched the resized column decoder. The clean-clone run of 6d71515, which rebased that
 patch, exited 0 in 59 minutes: 50 minutes of rows and 8 of planted faults.
+
+The clean-clone run of 38f3e5e, with the share bench reading every word, took 88 minutes and 608 CPU minutes
+on 8 cores (/usr/bin/time around `.ci/run`): signoff/rom.toml 77 minutes, rom_dummy 3, rom_sa 6, rom_share 1
+and rom_array under 1. That is over the budget of 250 CPU minutes and 40 minutes on 8 cores, which the step
+control of the whole-macro decks has not yet been brought to.
 
 With the three read-path blocks drawn, the clean-clone run of 5cdf26c took 78 minutes, over the 60 held:
 signoff/rom.toml 69 minutes (the extracted blocks slow each whole-macro run by about 22%), rom_array 1,
